@@ -1,0 +1,26 @@
+* whole converter with the host's supplies, references and clock
+.include $ROOT/circuits/sah.spice
+.include $ROOT/circuits/stage.spice
+.include $ROOT/circuits/flash.spice
+.include $ROOT/circuits/dunpac.spice
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp refps 0 0.80
+rrefp refps vrefp 20
+vrefn refns 0 0.30
+rrefn refns vrefn 20
+vcm cms 0 0.55
+rcm cms vcm 20
+
+* CLOCK
+vclk clks 0 pulse(0 {vdd} 10n 0.2n 0.2n 19.8n 40n)
+rclk clks clk 50
+
+* INPUT, THROUGH 50 OHM A SIDE
+rinp inps vinp 50
+rinn inns vinn 50
+
+xdut vinp vinn vrefp vrefn vcm clk pd valid b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n
++ f1 f2 f3 vdda 0 vddd 0 dunpac

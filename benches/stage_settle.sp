@@ -1,0 +1,53 @@
+* stage_settle: first-stage residue settling after full-scale steps, with its real clocks and bias
+.include $ROOT/circuits/stage.spice
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vrefp refps 0 0.80
+rrefp refps vrefp 20
+vrefn refns 0 0.30
+rrefn refns vrefn 20
+vcm cms 0 0.55
+rcm cms vcm 20
+
+* CLOCK, POWER-DOWN
+vclk clks 0 pulse(0 {vdd} 10n 0.2n 0.2n 19.8n 40n)
+rclk clks clk 50
+vpd pds 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+rpd pds pd 50
+
+* STAGE INPUT
+* one differential level a clock, changed in the middle of phase 1 while stage 1 amplifies:
+* -0.49 V, then +0.49 V (D = +1), +0.12 V (D = 0), +0.126 V (1 mV above +Vr/4), -0.49 V (D = -1)
+vinp inps 0 pwl(0 0.305 859.8n 0.305 860n 0.795 899.8n 0.795 900n 0.61 939.8n 0.61 940n 0.613
++ 979.8n 0.613 980n 0.305)
+vinn inns 0 pwl(0 0.795 859.8n 0.795 860n 0.305 899.8n 0.305 900n 0.49 939.8n 0.49 940n 0.487
++ 979.8n 0.487 980n 0.795)
+rinp inps vinp 50
+rinn inns vinn 50
+
+* MACRO PARTS AROUND STAGE 1
+xbias vbp vbn ready pdl pdbl vdda 0 bias
+xvcmi vcmi vbp vbn pdl pdbl vdda 0 vcmi_gen
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 pdbl vdda 0 ladder
+xclk clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
++ wake wakeb valid pdl pdbl vdda 0 clockgen
+
+* stage 1 loaded by stage 2
+xst1 vinp vinn s1p s1n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph2 ph2b ph1 ph1b
++ sum2 rst2 rst2b cmp2 dl2 wake wakeb pdl pdbl b1p b1n vdda 0 stage
+xst2 s1p s1n s2p s2n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph1 ph1b ph2 ph2b
++ sum1 rst1 rst1b cmp1 dl1 wake wakeb pdl pdbl b2p b2n vdda 0 stage
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save ph1 s1p s1n b1p b1n
+tran 0.1n 1060n
+rusage totiter tranpoints
+linearize
+let residue = v(s1p) - v(s1n)
+wrdata stage_settle.txt ph1 residue b1p b1n
+.endc
+.end

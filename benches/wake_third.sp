@@ -1,0 +1,31 @@
+* wake_third: release from power-down, DC input at +Vr/3, so every residue is +-Vr/3
+.include $ROOT/benches/converter.inc
+
+* power-down from the start, released at 200 ns
+vpd pds 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+rpd pds pd 50
+vinp inps 0 0.633333
+vinn inns 0 0.466667
+
+* SUMMING NODES 50 MV APART
+* as after a long sleep, so the window must pull them together
+.ic v(xdut.xsah.topp)=0.30 v(xdut.xsah.topn)=0.25
+.ic v(xdut.xst1.topp)=0.30 v(xdut.xst1.topn)=0.25
+.ic v(xdut.xst2.topp)=0.30 v(xdut.xst2.topn)=0.25
+.ic v(xdut.xst3.topp)=0.30 v(xdut.xst3.topn)=0.25
+.ic v(xdut.xst4.topp)=0.30 v(xdut.xst4.topn)=0.25
+.ic v(xdut.xst5.topp)=0.30 v(xdut.xst5.topn)=0.25
+.ic v(xdut.xst6.topp)=0.30 v(xdut.xst6.topn)=0.25
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(xdut.sum1) b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid
+tran 1n 2000n
+rusage totiter tranpoints
+linearize
+let sum1 = v(xdut.sum1)
+wrdata wake_third.txt sum1 b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid
+.endc
+.end

@@ -1,0 +1,48 @@
+* DUNPAC top level: sample-and-hold, six 1.5-bit stages, 2-bit flash, bias and clocks
+* D[7:0] is formed from the stage bits by the correction logic
+.subckt dunpac vinp vinn vrefp vrefn vcm clk pd valid
++ b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 vdda vssa vddd vssd
+
+* BIAS AND REFERENCES
+xbias vbp vbn ready pdl pdbl vdda vssa bias
+xvcmi vcmi vbp vbn pdl pdbl vdda vssa vcmi_gen
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 pdbl vdda vssa ladder
+
+* CLOCKS
+xclk clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
++ wake wakeb valid pdl pdbl vdda vssa clockgen
+
+* SAMPLE-AND-HOLD, SAMPLING IN PHASE 1
+xsah vinp vinn s0p s0n vcm vcmi vbp vbn ph1 ph1b ph2 ph2b sum1 rst1 rst1b
++ wake wakeb pdl pdbl vdda vssa sah
+
+* STAGES
+* odd stages sample in phase 2, even stages in phase 1
+xst1 s0p s0n s1p s1n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph2 ph2b ph1 ph1b
++ sum2 rst2 rst2b cmp2 dl2 wake wakeb pdl pdbl b1p b1n vdda vssa stage
+xst2 s1p s1n s2p s2n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph1 ph1b ph2 ph2b
++ sum1 rst1 rst1b cmp1 dl1 wake wakeb pdl pdbl b2p b2n vdda vssa stage
+xst3 s2p s2n s3p s3n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph2 ph2b ph1 ph1b
++ sum2 rst2 rst2b cmp2 dl2 wake wakeb pdl pdbl b3p b3n vdda vssa stage
+xst4 s3p s3n s4p s4n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph1 ph1b ph2 ph2b
++ sum1 rst1 rst1b cmp1 dl1 wake wakeb pdl pdbl b4p b4n vdda vssa stage
+xst5 s4p s4n s5p s5n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph2 ph2b ph1 ph1b
++ sum2 rst2 rst2b cmp2 dl2 wake wakeb pdl pdbl b5p b5n vdda vssa stage
+xst6 s5p s5n s6p s6n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph1 ph1b ph2 ph2b
++ sum1 rst1 rst1b cmp1 dl1 wake wakeb pdl pdbl b6p b6n vdda vssa stage
+
+* FLASH, LATCHED AT THE END OF STAGE 6'S AMPLIFY PHASE
+xfl s6p s6n t2 t4 t6 cmp2 dl2 pdbl f1 f2 f3 vdda vssa flash
+
+* LINE ESTIMATES
+* about 0.1 pF of wiring on each line that crosses the macro
+cwph1 ph1 vssa 100f
+cwph1b ph1b vssa 100f
+cwph2 ph2 vssa 100f
+cwph2b ph2b vssa 100f
+cwcmp1 cmp1 vssa 100f
+cwcmp2 cmp2 vssa 100f
+cwvbp vbp vssa 100f
+cwvbn vbn vssa 100f
+cwvcmi vcmi vssa 100f
+.ends

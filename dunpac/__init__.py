@@ -1,0 +1,1 @@
+"""DUNPAC model and record tools."""

@@ -1,0 +1,50 @@
+"""Post script of the convert bench: corrected codes of the ramp, their reversals and span."""
+
+import argparse
+import os
+import sys
+
+from .correction import FLASH_COLUMNS, STAGE_COLUMNS, align, reversals, span
+from .records import RecordError, read_record
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", default="convert.txt", help="wrdata file in the run folder")
+    parser.add_argument("--first", type=float, required=True, help="first sampling instant counted, s")
+    parser.add_argument("--last", type=float, required=True, help="last sampling instant counted, s")
+    parser.add_argument("--period", type=float, required=True, help="clock period, s")
+    parser.add_argument("--conversions", type=int, required=True, help="samples the ramp must give")
+    parser.add_argument("--codes", default="codes.txt", help="file in the run folder for the codes")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    record = read_record(os.path.join(folder, options.record), ["sum1"] + STAGE_COLUMNS + FLASH_COLUMNS)
+    conversions = align(record, supply, options.period, options.first, options.last)
+    if len(conversions) != options.conversions:
+        raise RecordError(f"{len(conversions)} samples in the window, expected {options.conversions}")
+
+    codes = [conversion.code for conversion in conversions]
+    with open(os.path.join(folder, options.codes), "w") as handle:
+        handle.write("# sampled_ns code decisions flash\n")
+        for conversion in conversions:
+            decisions = " ".join(f"{value:+d}" for value in conversion.decisions)
+            handle.write(f"{conversion.sampled_at * 1e9:.2f} {conversion.code} {decisions} {conversion.flash}\n")
+
+    print(f"first_code = {codes[0]}")
+    print(f"last_code = {codes[-1]}")
+    print(f"reversals = {reversals(codes)}")
+    print(f"span_codes = {span(codes)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, KeyError, ValueError) as error:
+        print(f"convert post: {error}", file=sys.stderr)
+        sys.exit(1)

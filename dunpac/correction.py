@@ -1,0 +1,94 @@
+"""Delay alignment and overlap-add of the stage decisions into 8-bit codes.
+
+Stage k of six resolves sample n half a clock after stage k - 1 and registers its decision
+at the DAC deadline of its amplify phase. Its register then holds until the same deadline a
+clock later, so the decision of sample n is read a quarter clock after stage k's own
+latching instant, t_n + k T/2 + T/4, where t_n is the instant the sample-and-hold samples.
+The flash latches at t_n + 7 T/2.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .records import RecordError, falling_edges, logic_level, value_at
+
+STAGES = 6
+FLASH_COMPARATORS = 3
+# the corrected code of a sample leaves the output register four clocks after sampling
+OUTPUT_LATENCY = 4
+STAGE_COLUMNS = [f"b{stage}{side}" for stage in range(1, STAGES + 1) for side in ("p", "n")]
+FLASH_COLUMNS = [f"f{index}" for index in range(1, FLASH_COMPARATORS + 1)]
+
+
+@dataclass
+class Conversion:
+    sampled_at: float  # s, falling edge of the sample-and-hold's early phase
+    decisions: tuple  # stage decisions D in {-1, 0, +1}, stage 1 first
+    flash: int  # flash thermometer count, 0..3
+    code: int
+
+
+def decision(positive, negative):
+    """Stage decision from its two register bits."""
+    if positive and negative:
+        raise RecordError("a stage register holds both +1 and -1")
+    return 1 if positive else -1 if negative else 0
+
+
+def overlap_add(decisions, flash):
+    """D = sum of (D_k + 1) 2^(7-k) over the six stages, plus the flash count."""
+    if len(decisions) != STAGES:
+        raise ValueError(f"expected {STAGES} stage decisions, got {len(decisions)}")
+    if not 0 <= flash <= FLASH_COMPARATORS:
+        raise ValueError(f"flash count {flash} out of range")
+    code = flash
+    for stage, value in enumerate(decisions, start=1):
+        if value not in (-1, 0, 1):
+            raise ValueError(f"stage {stage} decision {value} is not -1, 0 or +1")
+        code += (value + 1) << (STAGES + 1 - stage)
+    return code
+
+
+def align(record, supply, period, first_sample, last_sample):
+    """Conversions of every sample taken between first_sample and last_sample (s).
+
+    record holds time, sum1 (the sample-and-hold's early phase), the twelve stage bits and
+    the three flash bits, as read by records.read_record.
+    """
+    instants = falling_edges(record["time"], record["sum1"], supply / 2)
+    instants = instants[(instants >= first_sample) & (instants <= last_sample)]
+    if len(instants) == 0:
+        raise RecordError("no sampling instant lies in the window")
+
+    conversions = []
+    for instant in instants:
+        decisions = []
+        for stage in range(1, STAGES + 1):
+            read_at = instant + stage * period / 2 + period / 4
+            bits = [logic_level(value_at(record["time"], record[f"b{stage}{side}"], read_at), supply)
+                    for side in ("p", "n")]
+            decisions.append(decision(*bits))
+        read_at = instant + (STAGES + 1) * period / 2 + period / 4
+        flash_bits = [logic_level(value_at(record["time"], record[name], read_at), supply)
+                      for name in FLASH_COLUMNS]
+        # ones count, so a bubble from an unresolved comparator costs one LSB at most
+        count = sum(flash_bits)
+        conversions.append(Conversion(float(instant), tuple(decisions), count,
+                                      overlap_add(decisions, count)))
+    return conversions
+
+
+def reversals(codes):
+    """Number of codes that fall below their predecessor."""
+    codes = np.asarray(codes)
+    if codes.size < 2:
+        raise ValueError("a ramp needs at least two codes")
+    return int(np.sum(np.diff(codes) < 0))
+
+
+def span(codes):
+    """Last code minus first."""
+    if len(codes) < 2:
+        raise ValueError("a ramp needs at least two codes")
+    return int(codes[-1]) - int(codes[0])

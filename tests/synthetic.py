@@ -1,0 +1,51 @@
+"""Synthetic decision-register records with a known conversion for each sample."""
+
+import numpy as np
+
+from dunpac.correction import FLASH_COLUMNS, STAGE_COLUMNS, STAGES
+
+SUPPLY = 1.2
+PERIOD = 40e-9
+STEP = 0.5e-9
+
+
+def record_for(samples, first_instant=100e-9, extra_periods=6):
+    """Waveforms of sum1, the stage bits and the flash bits for a list of samples.
+
+    Each sample is (decisions, flash count). Sample n is taken at first_instant + n T, and
+    stage k's register holds its decision from t_n + k T/2 + 1 ns for one clock.
+    """
+    end = first_instant + (len(samples) + extra_periods) * PERIOD
+    time = np.arange(0, end, STEP)
+    record = {"time": time}
+
+    sum1 = np.full(time.shape, SUPPLY)
+    for index in range(len(samples)):
+        instant = first_instant + index * PERIOD
+        sum1[(time >= instant) & (time < instant + PERIOD / 2)] = 0.0
+    record["sum1"] = sum1
+    for name in STAGE_COLUMNS + FLASH_COLUMNS + ["valid"]:
+        record[name] = np.zeros(time.shape)
+
+    for index, (decisions, flash) in enumerate(samples):
+        instant = first_instant + index * PERIOD
+        for stage in range(1, STAGES + 2):
+            start = instant + stage * PERIOD / 2 + 1e-9
+            window = (time >= start) & (time < start + PERIOD)
+            if stage <= STAGES:
+                value = decisions[stage - 1]
+                record[f"b{stage}p"][window] = SUPPLY if value == 1 else 0.0
+                record[f"b{stage}n"][window] = SUPPLY if value == -1 else 0.0
+            else:
+                for position, name in enumerate(FLASH_COLUMNS):
+                    record[name][window] = SUPPLY if position < flash else 0.0
+    return record
+
+
+def write_record(record, path):
+    """The record as ngspice's wrdata writes it with vector names and a single scale."""
+    names = ["time", "sum1"] + STAGE_COLUMNS + FLASH_COLUMNS + ["valid"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(record[name] for name in names)):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
