@@ -1,0 +1,120 @@
+* OTA loop gain: first MDAC in its amplify phase, loaded by the next stage
+.option reltol=1e-4 method=gear
+.include $ROOT/benches/first_mdac.inc
+
+* CLOCKS
+* Every line starts in the amplify phase and its dc value is that level, so the
+* operating point of the transient and of the AC runs is the amplify phase.
+vphi1 phi1raw 0 dc {vdd} pulse({vdd} 0 19.4n 0.2n 0.2n 20.7n 40n)
+vphi1b phi1braw 0 dc 0 pulse(0 {vdd} 19.4n 0.2n 0.2n 20.7n 40n)
+vphi1e phi1eraw 0 dc {vdd} pulse({vdd} 0 19.0n 0.2n 0.2n 21.1n 40n)
+vphi2 phi2raw 0 dc 0 pulse(0 {vdd} 20.3n 0.2n 0.2n 18.9n 40n)
+vphi2b phi2braw 0 dc {vdd} pulse({vdd} 0 20.3n 0.2n 0.2n 18.9n 40n)
+vphi2e phi2eraw 0 dc 0 pulse(0 {vdd} 20.3n 0.2n 0.2n 18.5n 40n)
+vwake wakeraw 0 dc 0 pwl(0 0 1n 0 1.2n {vdd} 60n {vdd} 60.2n 0)
+vwakeb wakebraw 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 1.2n 0 60n 0 60.2n {vdd})
+vpd pdraw 0 0
+vpdb pdbraw 0 {vdd}
+
+* ZERO INPUT, D = 0
+vinp inpsource 0 0.55
+vinn innsource 0 0.55
+vdacp dacp vcm 0
+vdacn dacn vcm 0
+
+* DC PATHS FOR THE AC OPERATING POINT, OPEN ABOVE A FEW HERTZ
+* The summing nodes and the CMFB control node have no DC path in the amplify phase.
+* Inductors, not resistors, because the leakage of the open switches on these
+* nodes would move them through any resistor large enough to stay out of the loop.
+* Each summing node sits at vcmi plus half the differential output, which closes
+* the differential loop at DC whatever the offset and leaves the common mode at vcmi.
+* The series resistors keep the paths open in the transient and are shorted for AC.
+* The control node is then set to the value that the switched transient reached.
+bsumdcp sumsourcep 0 v = v(vcmi) + (v(outp) - v(outn))/2
+lsumdcp sumsourcep sumdcp 1e12
+rsumdcp sumdcp sump 1e15
+bsumdcn sumsourcen 0 v = v(vcmi) - (v(outp) - v(outn))/2
+lsumdcn sumsourcen sumdcn 1e12
+rsumdcn sumdcn sumn 1e15
+lctrldc xdut.ctrl ctrldc 1e12
+rctrldc ctrldc ctrlset 1e15
+vctrlset ctrlset 0 0.6
+
+.control
+set num_threads=1
+
+* SWITCHED OPERATING POINT
+save v(xdut.ctrl) v(outp) v(outn) i(vmeasure)
+tran 20p 300n
+meas tran ctrl_settled find v(xdut.ctrl) at=299n > /dev/null
+meas tran outp_settled find v(outp) at=299n > /dev/null
+meas tran outn_settled find v(outn) at=299n > /dev/null
+meas tran idd_average avg i(vmeasure) from=259.5n to=299.5n > /dev/null
+let idd_ua = 1e6*idd_average
+let output_cm = (outp_settled + outn_settled)/2
+echo "output common mode at the end of the amplify phase: $&output_cm V"
+alter vctrlset dc = $&ctrl_settled
+alter rsumdcp = 1
+alter rsumdcn = 1
+alter rctrldc = 1
+
+* DIFFERENTIAL LOOP, TIAN'S METHOD AT THE OTA INPUTS
+delete all
+save v(outp) v(outn) v(gatep) v(gaten) v(sump) i(vprobep) v(xdut.ctrl)
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+alter @vproben[acphase] = 180
+ac dec 20 10 10g
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+alter @iproben[acphase] = 180
+ac dec 20 10 10g
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+
+* COMMON-MODE LOOP, CURRENT INJECTION AT THE CONTROL NODE AND THE OUTPUTS
+* The CMFB loop closes inside the cell, where no series probe fits, so its loop
+* gain is -z12*z21/(z11*z22) of the 2x2 impedance matrix at these two nodes.
+alter @iprobectrl[acmag] = 1
+ac dec 20 10 10g
+alter @iprobectrl[acmag] = 0
+alter @iprobeoutp[acmag] = 0.5
+alter @iprobeoutn[acmag] = 0.5
+ac dec 20 10 10g
+
+* FIGURES
+let gain = (ac1.v(outp) - ac1.v(outn))/(ac1.v(gatep) - ac1.v(gaten))
+let vx1 = ac1.v(sump)
+let vy1 = ac1.v(gaten)
+let i1 = -ac1.i(vprobep)
+let v2 = ac2.v(sump)
+let i2 = -ac2.i(vprobep)
+let forward = (vx1*i2 - v2*i1)/(vy1*i2 - v2*i1)
+let zload = vy1/i1
+let zsource = -v2*(1 - forward)/i2
+let loop = -forward*zload/(zsource + zload)
+let z11 = ac3.v(xdut.ctrl)
+let z21 = (ac3.v(outp) + ac3.v(outn))/2
+let z12 = ac4.v(xdut.ctrl)
+let z22 = (ac4.v(outp) + ac4.v(outn))/2
+let cmloop = -z12*z21/(z11*z22)
+let gain_db = db(gain)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let cmloop_db = db(cmloop)
+let cmloop_phase = 180/pi*cph(cmloop)
+meas ac ugbw when gain_db=0 fall=1 > /dev/null
+meas ac crossover when loop_db=0 fall=1 > /dev/null
+meas ac loop_phase_at find loop_phase at=crossover > /dev/null
+meas ac cm_crossover when cmloop_db=0 fall=1 > /dev/null
+meas ac cmloop_phase_at find cmloop_phase at=cm_crossover > /dev/null
+let dc_gain_db = gain_db[0]
+let ugbw_mhz = ugbw/1e6
+let phase_margin_deg = 180 + loop_phase_at
+let cm_phase_margin_deg = 180 + cmloop_phase_at
+let idd_ua = tran1.idd_ua
+print dc_gain_db phase_margin_deg cm_phase_margin_deg ugbw_mhz idd_ua
+.endc
+.end

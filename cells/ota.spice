@@ -1,0 +1,104 @@
+.subckt ota inp inn outp outn vcm vbp vbn pha phab phr phrb rst rstb wake wakeb pd pdb vdd vss
+* Every current is a copy of vbp, so vbn is not used.
+
+* FIRST STAGE
+* tail 8 Iu (80 uA), a vbp mirror at the reference length
+xtail tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.240p ad=3.040p ps=26.12u pd=17.52u
+* input pair in its own well, tied to the tail, to keep the tail out of triode at 1.08 V
+* 40u/0.3u: gm/Id near 17 at 38 uA, and about 60 fF of gate for a feedback factor near 0.43
+xinp firstp inp tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.100p ad=7.600p ps=53.64u pd=43.04u
+xinn firstn inn tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.100p ad=7.600p ps=53.64u pd=43.04u
+* cascoded loads at the current density of the second-stage drivers, so that current is
+* a fixed multiple of the tail at every corner and the cascode bias tracks both
+xloadp loadfootp loadgate vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
+xloadn loadfootn loadgate vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
+xloadcascp firstp cascbias loadfootp vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
+xloadcascn firstn cascbias loadfootn vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
+
+* FIRST-STAGE COMMON MODE
+* About 150 kOhm each, which loads the first stage less than the input pair does.
+* The load gates follow the mean of the first-stage outputs, so the loads are diodes for
+* the common mode only. The bypass capacitors keep that local loop fast.
+xsensep firstp loadgate vss rppd w=0.5u l=290u
+xsensen firstn loadgate vss rppd w=0.5u l=290u
+xbypassp firstp loadgate cap_cmim w=5.8u l=5.8u
+xbypassn firstn loadgate cap_cmim w=5.8u l=5.8u
+
+* SECOND STAGE
+* drivers and cascodes 50u/0.3u at about 275 uA; the cascode lifts the NMOS output resistance,
+* which is too low at any length in this process for 60 dB from two plain stages
+xdrivep cascp firstp vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
+xdriven cascn firstn vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
+xcascp outp cascbias cascp vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
+xcascn outn cascbias cascn vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
+* 60u/1u current sources driven by the CMFB; long for output resistance
+xsourcep outp ctrl vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=13.650p ad=11.400p ps=78.64u pd=63.04u
+xsourcen outn ctrl vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=13.650p ad=11.400p ps=78.64u pd=63.04u
+
+* COMPENSATION
+* 265 fF sets the unity-gain frequency near 300 MHz with 640 uS of input gm.
+* About 1.6 kOhm puts the zero in the left half-plane, which adds phase margin.
+xzerop outp millerp vss rppd w=2u l=12u
+xzeron outn millern vss rppd w=2u l=12u
+xmillerp millerp firstp cap_cmim w=13.3u l=13.3u
+xmillern millern firstn cap_cmim w=13.3u l=13.3u
+
+* CASCODE BIAS
+* diode at the cascode current density plus 10 uA across 18 kOhm, so the drivers and
+* the first-stage loads keep about 0.18 V across them
+xbiassource cascbias vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xbiasdiode cascbias cascbias biasfoot vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xbiasfoot biasfoot vss vss rppd w=0.5u l=35u
+
+* CMFB REFERENCE
+* one eighth of a second-stage half, so its PMOS gate is the control voltage that
+* gives vcm at the output whatever the corner; the CMFB capacitors are referred to it
+xreplicadrive replicacasc loadgate vss vss sg13_lv_nmos w=6.25u l=0.3u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
+xreplicacasc replica cascbias replicacasc vss sg13_lv_nmos w=6.25u l=0.3u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
+xreplicasource replica replica vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 as=2.550p ad=2.550p ps=15.68u pd=15.68u
+
+* SWITCHED-CAPACITOR CMFB
+* 50 fF each, with small L = 0.3u switches for the same reason as the tgate cell.
+* The refresh capacitors are charged by whichever of pha and phr closes during the
+* wake window, so the clocks must run in it.
+xsensecapp outp ctrl cap_cmim w=5.8u l=5.8u
+xsensecapn outn ctrl cap_cmim w=5.8u l=5.8u
+xrefreshcapp refreshtopp refreshbotp cap_cmim w=5.8u l=5.8u
+xrefreshcapn refreshtopn refreshbotn cap_cmim w=5.8u l=5.8u
+* refresh phase: between vcm and the replica voltage
+xrtopnp refreshtopp phr vcm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xrtoppp refreshtopp phrb vcm vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xrtopnn refreshtopn phr vcm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xrtoppn refreshtopn phrb vcm vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xrbotnp refreshbotp phr replica vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xrbotpp refreshbotp phrb replica vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xrbotnn refreshbotn phr replica vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xrbotpn refreshbotn phrb replica vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+* amplify phase: across the outputs and the control node
+xatopnp refreshtopp pha outp vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xatoppp refreshtopp phab outp vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xatopnn refreshtopn pha outn vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xatoppn refreshtopn phab outn vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xabotnp refreshbotp pha ctrl vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xabotpp refreshbotp phab ctrl vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xabotnn refreshbotn pha ctrl vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xabotpn refreshbotn phab ctrl vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+
+* OUTPUT RESET AND WAKE
+* a third of the MDAC tgate: the outputs only need to reach vcm within the idle phase
+xresetnp outp rst vcm vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.360p ad=0.760p ps=9.36u pd=4.76u
+xresetpp outp rstb vcm vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u
+xresetnn outn rst vcm vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.360p ad=0.760p ps=9.36u pd=4.76u
+xresetpn outn rstb vcm vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.040p ad=1.140p ps=13.36u pd=6.76u
+xwaken ctrl wake replica vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xwakep ctrl wakeb replica vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
+
+* POWER-DOWN CLAMPS
+* Every path from vdd holds an off PMOS with its gate at vdd, which leaks far less than
+* a long NMOS in this process. The vcm pin leaks through the reset switches alone.
+xclampfirstp firstp pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xclampfirstn firstn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xclampcasc cascbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xclampctrl ctrl pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xclampreplica replica pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+.ends
