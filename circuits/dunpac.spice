@@ -5,7 +5,7 @@
 
 * BIAS AND REFERENCES
 xbias vbp vbn ready pdl pdbl vdda vssa bias
-xvcmi vcmi vbp vbn pdl pdbl vdda vssa vcmi_gen
+xvcmi vcmi vrefn pdbl vssa vcmi_gen
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 pdbl vdda vssa ladder
 
 * CLOCKS
