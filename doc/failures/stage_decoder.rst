@@ -1,0 +1,34 @@
+Decision register and DAC decoder failures
+==========================================
+
+Complement select too slow
+--------------------------
+The complement lines were driven through a nand2 and two inverters, three stages from
+dl. They reached half swing 0.31 ns after dl at the slow corner, against 0.3 ns. Each
+complement now has a wide nand2 of its own, one stage from dl, which takes 0.21 ns.
+
+Power-down leakage of the drivers
+---------------------------------
+With plain drivers the register drew 194 nA in power-down at the fast corner, mostly
+through the off pmos of the select drivers. The select pull-ups now run from a sleep
+header at l=0.3u, enz is forced low by pd so that every nand has two off devices in
+series, and the enable pmos are at l=0.2u and 0.3u. The current is now 49 nA.
+
+Slow release at the end of dl
+-----------------------------
+With a 1u driver nmos and 1u nand pmos the select took 0.83 ns to turn off after dl
+fell at the slow corner, longer than the non-overlap gap. A 3u driver nmos and 4u nand
+pmos bring this to 0.33 ns.
+
+Dip on the D = 0 complement
+---------------------------
+With decisions arriving 0.5 ns before dl at the slow corner, daczb dipped by 100 mV
+when dl rose, because enz came through the enable inverter and was still falling. enz
+is now a nor3 of the held nodes, one stage sooner, and the dip is gone (10 mV of
+coupling is left).
+
+Bench: power-down current read too high
+---------------------------------------
+Measured 8 ns after pdb fell, the power-down current read 336 nA at the fast corner. The
+header's virtual supply and the stack nodes settle over about 400 ns. The bench now
+takes the current from 700 to 800 ns in a second, coarse run.
