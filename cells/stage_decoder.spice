@@ -78,14 +78,15 @@ xenpp enp masterpb vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.680p ad=0.680p ps=
 xenpn enp masterpb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 xennp enn masternb vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
 xennn enn masternb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-* nor3 straight from the held nodes, one stage sooner than enp and enn; enz is held
-* low in power-down, which stacks the off devices of its nands
-xenzp1 enzstack1 pd vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
-xenzp2 enzstack2 heldn enzstack1 vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
-xenzp3 enz heldp enzstack2 vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u
-xenzn1 enz pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
-xenzn2 enz heldn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
-xenzn3 enz heldp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+* nor3 straight from the held nodes, one stage sooner than enp and enn, and small, since
+* the held nodes load the comparator; enz is held low in power-down, which stacks the
+* off devices of its nands
+xenzp1 enzstack1 pd vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xenzp2 enzstack2 heldn enzstack1 vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xenzp3 enz heldp enzstack2 vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xenzn1 enz pd vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xenzn2 enz heldn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xenzn3 enz heldp vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * SLEEP HEADER
 * Supplies the select pull-ups. It is off in power-down, where the stack with the

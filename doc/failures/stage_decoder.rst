@@ -25,7 +25,9 @@ Dip on the D = 0 complement
 With decisions arriving 0.5 ns before dl at the slow corner, daczb dipped by 100 mV
 when dl rose, because enz came through the enable inverter and was still falling. enz
 is now a nor3 of the held nodes, one stage sooner, and the dip is gone (10 mV of
-coupling is left).
+coupling is left). With 1.5u pmos that nor3 loaded the held nodes, and through the open
+master gate the comparator output, enough to slow the comparator from 0.63 ns to 0.68 ns;
+at 0.5u the decision takes 0.65 ns.
 
 Bench: power-down current read too high
 ---------------------------------------
