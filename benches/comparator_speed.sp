@@ -126,12 +126,12 @@ else
 end
 
 * SUPPLY CURRENT
-* a 10 mV decision every 40 ns
+* a 10 mV decision every 40 ns; the clock charge needs the fine step
 let test = trip + 0.01
 alterparam difference = $&test
 alterparam prior = $&test
 reset
-tran 1n 50n
+tran 20p 50n
 let mean = 0
 let charge = 0
 meas tran mean avg i(vcomparator) from=10n to=50n

@@ -32,6 +32,12 @@ With a 1 ns maximum time step the decision time at the slow corner read 24 ps ea
 10 mV and 50 ps early at 1 mV, against a run at 2 ps. The decision runs now use 20 ps,
 which is within 13 ps of the 2 ps result. The trip point did not move with the step.
 
+Bench: clock charge read from a coarse run
+------------------------------------------
+The clk input charge over the first rising edge read 21.6 fF at tt from a run with a
+1 ns maximum step, and 12.0 fF with 20 ps; the supply current moved by 1%. The supply
+run now uses 20 ps.
+
 Bench: static current in reset
 ------------------------------
 The reset current read 22 nA at tt 18 ns into the reset phase. It is the tail node
