@@ -9,7 +9,7 @@ vinn inns 0 sin(0.55 -0.24 3.125meg 600n)
 .control
 set num_threads=1
 save vdda vddd refps refns cms vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch
-tran 1n 1000n
+tran 1n 1000n uic
 
 * AVERAGE OVER TEN CLOCKS AFTER THE WAKE WINDOW
 let pdda = -v(vdda)*i(vdda)

@@ -9,7 +9,7 @@ vinn inns 0 0.55
 .control
 set num_threads=1
 save vdda#branch vddd#branch vrefp#branch vrefn#branch vcm#branch
-tran 1n 600n
+tran 1n 600n uic
 
 * AVERAGE OVER TEN CLOCKS, AFTER THE START-UP OF THE TRANSIENT
 meas tran idda avg i(vdda) from=200n to=600n

@@ -44,7 +44,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save ph1 s1p s1n b1p b1n
-tran 0.1n 1060n
+tran 0.1n 1060n uic
 rusage totiter tranpoints
 linearize
 let residue = v(s1p) - v(s1n)

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xdut.sum1) b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid
-tran 1n 2000n
+tran 1n 2000n uic
 rusage totiter tranpoints
 linearize
 let sum1 = v(xdut.sum1)
