@@ -11,10 +11,8 @@ vcmisource cmisource 0 0.25
 rcmi cmisource vcmi 20
 * the OTA's vcm pin through an ammeter
 vmeasurecm vcm vcmota 0
-ibiasp vbp 0 10u
-xbiasp vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
-ibiasn vdd vbn 10u
-xbiasn vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+* the macro's own bias, so the current follows the corner as it does in the converter
+xbias vbp vbn ready pd pdb vdd 0 bias
 
 * CLOCK AND CONTROL LINES THROUGH 50 OHM
 rphi1 phi1raw phi1 50

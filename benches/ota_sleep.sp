@@ -4,8 +4,6 @@
 
 * POWER-DOWN STATE
 * The bias block clamps vbp to vdd and vbn to vss, and every switch line is off.
-vclampbp vbp vdd 0
-vclampbn vbn 0 0
 vphi1 phi1raw 0 0
 vphi1b phi1braw 0 {vdd}
 vphi1e phi1eraw 0 0
@@ -24,8 +22,6 @@ vdacn dacn vcm 0
 
 .control
 set num_threads=1
-alter ibiasp dc = 0
-alter ibiasn dc = 0
 save i(vmeasure) i(vmeasurecm)
 tran 1n 200n
 meas tran supply_average avg i(vmeasure) from=100n to=200n > /dev/null

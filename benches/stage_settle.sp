@@ -18,11 +18,12 @@ rpd pds pd 50
 
 * STAGE INPUT
 * one differential level a clock, changed in the middle of phase 1 while stage 1 amplifies:
-* -0.49 V, then +0.49 V (D = +1), +0.12 V (D = 0), +0.126 V (1 mV above +Vr/4), -0.49 V (D = -1)
-vinp inps 0 pwl(0 0.305 859.8n 0.305 860n 0.795 899.8n 0.795 900n 0.61 939.8n 0.61 940n 0.613
-+ 979.8n 0.613 980n 0.305)
-vinn inns 0 pwl(0 0.795 859.8n 0.795 860n 0.305 899.8n 0.305 900n 0.49 939.8n 0.49 940n 0.487
-+ 979.8n 0.487 980n 0.795)
+* -0.49 V, then +0.49 V (full-scale step, D = +1), +0.12 V (D = 0), +0.126 V (1 mV above
+* +Vr/4), -0.49 V (D = -1) and +0.12 V again, whose residue must not remember -0.49 V
+vinp inps 0 pwl(0 0.3050 859.8n 0.3050 860n 0.7950 899.8n 0.7950 900n 0.6100 939.8n
++ 0.6100 940n 0.6130 979.8n 0.6130 980n 0.3050 1019.8n 0.3050 1020n 0.6100)
+vinn inns 0 pwl(0 0.7950 859.8n 0.7950 860n 0.3050 899.8n 0.3050 900n 0.4900 939.8n
++ 0.4900 940n 0.4870 979.8n 0.4870 980n 0.7950 1019.8n 0.7950 1020n 0.4900)
 rinp inps vinp 50
 rinn inns vinn 50
 
@@ -44,7 +45,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save ph1 s1p s1n b1p b1n
-tran 0.1n 1060n uic
+tran 0.1n 1100n uic
 rusage totiter tranpoints
 linearize
 let residue = v(s1p) - v(s1n)

@@ -67,8 +67,12 @@ xrd2 ready2 ready2n gclk ready1 run vdd vss sg13g2_dfrbp_1
 * one registered edge, sticky, at the later of eight clocks and bias-ready
 xwa windowd count3 ready2 window vdd vss sg13g2_a21o_1
 xwe window windown gclk windowd run vdd vss sg13g2_dfrbp_1
-xwk waken run windown vdd vss sg13g2_nand2_1
-xwp wakep run windown vdd vss sg13g2_and2_1
+xwi wakeraw run windown vdd vss sg13g2_and2_1
+
+* the window closes only while phase 1 is high, so no summing-node or reset line
+* glitches at the edge, and the first sample after the window is a whole one
+xwl wakep wakeraw late1 run vdd vss sg13g2_dlhrq_1
+xwk waken wakep vdd vss sg13g2_inv_1
 
 * VALID
 * six clocks after the window end, the pipeline latency
