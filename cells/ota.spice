@@ -88,8 +88,9 @@ xabotpn refreshbotn phab ctrl vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.510p ad=0
 * FIRST-STAGE EQUALISER
 * Shorts the first-stage outputs with the output tie. Without it the Miller capacitors
 * leave the previous residue on them, and the input pair's gate charge carries it into
-* the next sample (about 1.4 % of the previous residue).
-xequal firstp rst firstn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
+* the next sample (about 1.4 % of the previous residue). L = 0.5u for its lower
+* threshold, since the outputs sit near 0.5 V and 0.13u barely conducts at the slow corner.
+xequal firstp rst firstn vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.020p ad=1.020p ps=6.68u pd=6.68u
 
 * a third of the MDAC tgate: the outputs only need to reach vcm within the idle phase
 xresetnp outp rst vcm vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.360p ad=0.760p ps=9.36u pd=4.76u
