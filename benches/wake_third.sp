@@ -1,8 +1,8 @@
 * wake_third: release from power-down, DC input at +Vr/3, so every residue is +-Vr/3
 .include $ROOT/benches/converter.inc
 
-* power-down from the start, released at 200 ns
-vpd pds 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+* power-down from the start, released at 100 ns
+vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd pds pd 50
 vinp inps 0 0.633333
 vinn inns 0 0.466667
@@ -22,7 +22,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xdut.sum1) b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid
-tran 1n 2000n uic
+tran 1n 1500n uic
 rusage totiter tranpoints
 linearize
 let sum1 = v(xdut.sum1)

@@ -8,6 +8,13 @@ xbias vbp vbn ready pdl pdbl vdda vssa bias
 xvcmi vcmi vrefn pdbl vssa vcmi_gen
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 pdbl vdda vssa ladder
 
+* REFERENCE DECOUPLING
+* 2 pF on each reference pin takes the DAC charge locally, instead of through the
+* host's 20 ohm alone
+xdecrefp vrefp vssa cap_cmim w=36.5u l=36.5u
+xdecrefn vrefn vssa cap_cmim w=36.5u l=36.5u
+xdecvcm vcm vssa cap_cmim w=36.5u l=36.5u
+
 * CLOCKS
 xclk clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
 + wake wakeb valid pdl pdbl vdda vssa clockgen

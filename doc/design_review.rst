@@ -1,0 +1,205 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working
+cases by hand. The circuits of the first cut then changed the plan in a few places
+(listed under `Changes made by the first circuits`_), and a reviewer who had no part in
+them read the specification, the plan and the circuits, worked cases at the worst corner
+and ran short block simulations. Every finding is below with the test or run that now
+covers it. Results are from the schematic, with nominal devices unless a row says
+otherwise, from the runs named in the last column (``signoff sim signoff/dunpac.toml
+BENCH --corner C``, or the CI run of ``signoff run``).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - Minimum-length transmission gates are off at mid-rail at ss, 1.08 V, -40 C,
+       because the NMOS and PMOS thresholds add up to the supply.
+     - serious
+     - Every switch is drawn at L = 0.3 um, where the threshold sum is lowest, and sized
+       from an on-resistance sweep over 0.30 to 0.80 V with body effect.
+     - ``tgate_ron`` at slow (row switch_on_resistance); ``stage_settle`` at slow,
+       case 2 (D = 0, +0.12 V)
+     - 1355 ohm at most (limit 2 kOhm); the D = 0 residue settles to 240.6 mV against
+       240 mV ideal, error 0 % at 16 ns.
+   * - R2
+     - Tracking distortion of the input switch is outside the model.
+     - serious
+     - Input switch widened to 48u/64u; the model is to take a tracking term from the
+       switch sweep at its corner.
+     - ``tgate_ron`` at slow (row sh_switch_spread); model_sndr at slow
+     - Spread 331 ohm against 220 ohm: not met, listed in signoff/pending. The model is
+       not built yet, so the tracking term is not covered.
+   * - R3
+     - A dual-pair StrongARM in weak inversion compresses the threshold pair.
+     - serious
+     - Long input pairs (3u/0.8u), 0.176 V of overdrive at 0.55 V on the slow corner
+       with the real tail voltage.
+     - ``comparator_speed`` at every corner (row comparator_decision);
+       ``comparator_offset`` with 40 samples at tt
+     - 0.653 ns at 10 mV and 0.853 ns at 1 mV at slow; offset 27.2 mV (|mean| + 3 sigma).
+   * - R4
+     - The DAC and the correction logic can use different decisions, and a stale
+       decision can reach the DAC.
+     - serious
+     - One register per stage at the DAC deadline drives both the DAC selects and the
+       bits; an unresolved comparator reads as D = 0; the comparator's SR latch is
+       cleared in every reset, so nothing stale can be registered.
+     - ``stage_settle`` (row stage_dac_agreement, case 3 at 1 mV above +Vr/4);
+       ``stage_decoder``; convert
+     - No case disagrees at tt, slow or fast; the 1 mV case registers D = +1 and its
+       residue is -247.3 mV at slow (ideal -248 mV).
+   * - R5
+     - Switch drivers leak past the power-down limit.
+     - serious
+     - Each line driver has a sleep device in series on the side that would leak; the
+       driver's other device and a keeper hold the line at its off level.
+     - ``sleep`` at fast (row sleep_current)
+     - 6.34 uA from every supply and reference pin, clock running (limit 10 uA).
+   * - R6
+     - The running clock costs more than the power-down budget.
+     - serious
+     - Clock gate right after the receiver; only the receiver, the release synchroniser
+       and the gate see the clock in power-down.
+     - ``sleep`` at fast, with the logic that acts during a conversion at transistor
+       level
+     - As R5. The correction logic is not built yet, so its share is not in the figure.
+   * - R7
+     - The wake window leaves the OTA inputs floating, so the summing nodes drift apart.
+     - serious
+     - Summing nodes held at the 0.25 V line for the whole window, outputs tied to VCM,
+       CMFB storage charged directly.
+     - ``wake`` and ``wake_third``, with both summing nodes of every OTA set 50 mV apart
+       by .ic
+     - See the wake rows in the README; the first code after the window is within
+       1 LSB at tt.
+   * - R8
+     - Window end and VALID can run ahead of the bias.
+     - serious
+     - Two-flop release synchroniser, window end at the later of 8 gated clocks and a
+       twice-synchronised bias-ready, VALID a fixed 6 clocks after one registered window
+       end.
+     - ``wake`` and ``wake_third`` at every corner (rows wake, wake_third,
+       wake_valid_codes); ``clockgen_timing``
+     - No code with VALID high lies outside 1 LSB of the settled code.
+   * - R9
+     - Whole-converter runs may not fit CI.
+     - serious
+     - A 25-clock top-level run was timed at the slow corner before the record lengths
+       were set (below); decks save only the nodes they measure.
+     - CPU time of every bench in the README, from the CI run
+     - 9.3 s a clock at slow on one thread. The ramp is 151 conversions (170 clocks), the
+       least that its step limits allow.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - S1
+     - Registers cleared in the other phase cannot be read by single-edge logic.
+     - serious
+     - Each stage register is a flip-flop that holds its decision until the next
+       deadline; the bits can be read at any time in between.
+     - convert (the correction reads each stage a quarter clock after its deadline)
+     - Fixed in the circuit. The SystemVerilog capture edge and its constraints come
+       with the logic.
+   * - S2
+     - VALID can rise before the codes are good when bias-ready ends the window.
+     - serious
+     - Bias-ready synchronised twice, one registered window end, VALID counted from it.
+     - ``wake``, ``wake_third`` (rows wake_valid_codes, wake_third_valid_codes)
+     - No code with VALID high is bad at any corner run.
+   * - S3
+     - A three-quarter-scale input gives zero residues, so unsettled MDACs go unseen.
+     - serious
+     - A second wake run at +Vr/3, where every residue is +-Vr/3.
+     - ``wake_third`` at every corner (row wake_third)
+     - Held to 1000 ns like the wake row.
+   * - S4
+     - A coarse ramp can hide a reversal at the first-stage thresholds.
+     - serious
+     - 0.5 LSB a conversion within 8 LSB of each threshold and at most 0.75 LSB
+       elsewhere, whatever a clock costs.
+     - convert at every corner
+     - The ramp has 151 conversions.
+   * - S5
+     - Nothing in the macro makes the 0.25 V summing-node voltage.
+     - serious
+     - vcmi_gen: 5/6 of VREFN from six equal rppd units, 30 pF of decoupling, cut in
+       power-down.
+     - ``bias_startup`` (vcmi_v, vcmi_ns), ``vcmi_load``; every whole-converter bench
+     - 0.2489 V at tt, 0.2490 V at slow, 0.2488 V at fast; within 10 mV 44 ns after
+       release at slow.
+
+Changes made by the first circuits
+----------------------------------
+
+The first cut departs from the plan in these ways: the decision register holds its
+decision for a whole clock; the 0.25 V line is derived from VREFN; every OTA output is
+tied to VCM in every idle phase; the window ends at one registered edge and VALID counts
+from it; the switch drivers have sleep devices on one side only; the OTA sets its first
+stage's common mode with rppd resistors and cascodes its second stage; the bias is a beta
+multiplier with a kick and a ready flag. The reviewer found these faults in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - The output tie in every idle phase left the previous residue on the OTA's first
+       stage through the Miller capacitors. +0.12 V after -0.49 V and after +0.49 V gave
+       residues 13.3 mV apart at tt (1.7 LSB at the input).
+     - serious
+     - The first-stage outputs are shorted together with the output tie (3u/0.5u NMOS,
+       long enough to conduct at the slow corner).
+     - ``stage_settle``, cases 2 and 5 (row stage_memory)
+     - 0.008 mV at tt and 0.135 mV at slow.
+   * - C2
+     - The settling readings at 16, 17 and 18 ns fell on the next stage's sampling edge
+       at the slow corner, so the script could not extrapolate.
+     - serious
+     - Readings at 14, 15 and 16 ns, all before the next stage samples.
+     - ``stage_settle`` at slow
+     - Figure given at every corner.
+   * - C3
+     - ``ota_ac`` stopped at 19 ns at the slow corner with an ideal 10 uA bias.
+     - serious
+     - The OTA benches use the macro's own bias cell, so the current follows the corner.
+     - ``ota_ac`` at slow
+     - 70.2 dB, 78.3 deg, common mode 85.3 deg.
+   * - C4
+     - The last sample taken inside the wake window is wrong by 69 to 85 mV.
+     - minor
+     - None needed: it comes before VALID and before the first code counted. The window
+       now closes while phase 1 is high, so no line glitches at its end.
+     - ``wake`` (first_code_ns)
+     - The first code after the window is good at tt.
+
+Not yet covered: the extracted rows (no layout yet), the model rows, the logic and its
+flow, and the planted faults. They stand in signoff/pending.
