@@ -7,7 +7,7 @@ all: unit
 
 # main job: the converter turns the ramp into codes at the typical corner
 convert:
-	signoff sim $(CONFIG) convert --corner tt
+	signoff sim $(CONFIG) convert --corner tt -j 1 --samples 0
 	@echo "codes (sampled_ns code decisions flash):"
 	@cat build/signoff/dunpac.sim.convert/spec/convert/tt/codes.txt
 

@@ -1,4 +1,8 @@
 * whole converter with the host's supplies, references and clock
+
+* Trapezoidal integration rings on the reference pins when a DAC switch closes, and the
+* step then collapses; xmu = 0.4 damps it at a quarter of the cost of Gear integration.
+.option xmu=0.4
 .include $ROOT/circuits/sah.spice
 .include $ROOT/circuits/stage.spice
 .include $ROOT/circuits/flash.spice

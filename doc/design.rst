@@ -91,6 +91,9 @@ Blocks
    * - ladder
      - eight 2 kOhm rppd segments between VREFP and VREFN, 2 pF on each tap, cut at the
        VREFN end in power-down.
+   * - top level
+     - the blocks above, and 2 pF of cap_cmim on each reference pin (VREFP, VREFN, VCM),
+       which takes the DAC charge locally.
    * - clockgen
      - clock receiver, release synchroniser, glitch-free clock gate, non-overlapping
        phases with early phases, comparator clocks, DAC deadlines, window counter,
