@@ -1,7 +1,7 @@
 * whole converter with the host's supplies, references and clock
 
 * Trapezoidal integration rings on the reference pins when a DAC switch closes, and the
-* step then collapses; xmu = 0.4 damps it at a quarter of the cost of Gear integration.
+* step then collapses; xmu = 0.4 damps it with a fifth fewer iterations than Gear.
 .option xmu=0.4
 .include $ROOT/circuits/sah.spice
 .include $ROOT/circuits/stage.spice

@@ -11,5 +11,7 @@ node until the step collapsed. Gear integration got past it at 37 % more Newton
 iterations.
 
 Fix: 2 pF of cap_cmim on each reference pin in the top level, which also takes the DAC
-charge locally instead of through the host's resistance. The failing slow case then ran
-with trapezoidal integration and 25 % fewer iterations than with Gear.
+charge locally instead of through the host's resistance. That moved the failure at the
+slow corner from 0.7 us to 1.5 us but did not remove it. The whole-converter benches now
+run with damped trapezoidal integration (xmu = 0.4), which passed the failing case with
+a fifth fewer Newton iterations than Gear integration.
