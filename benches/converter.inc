@@ -1,8 +1,9 @@
 * whole converter with the host's supplies, references and clock
 
 * Trapezoidal integration rings on the reference pins when a DAC switch closes, and the
-* step then collapses; xmu = 0.4 damps it with a fifth fewer iterations than Gear.
-.option xmu=0.4
+* step then collapses, even damped (xmu = 0.4); Gear integration costs a quarter more
+* iterations and runs through.
+.option method=gear
 .include $ROOT/circuits/sah.spice
 .include $ROOT/circuits/stage.spice
 .include $ROOT/circuits/flash.spice

@@ -12,6 +12,7 @@ iterations.
 
 Fix: 2 pF of cap_cmim on each reference pin in the top level, which also takes the DAC
 charge locally instead of through the host's resistance. That moved the failure at the
-slow corner from 0.7 us to 1.5 us but did not remove it. The whole-converter benches now
-run with damped trapezoidal integration (xmu = 0.4), which passed the failing case with
-a fifth fewer Newton iterations than Gear integration.
+slow corner from 0.7 us to 1.5 us but did not remove it. Damped trapezoidal integration
+(xmu = 0.4) passed that case but stopped at 1.49 us at the fast corner. The
+whole-converter benches now run with Gear integration, which costs about a quarter more
+Newton iterations than the damped trapezoidal rule.
