@@ -30,13 +30,16 @@ vdacn dacn vcm 0
 * the differential loop at DC whatever the offset and leaves the common mode at vcmi.
 * The series resistors keep the paths open in the transient and are shorted for AC.
 * The control node is then set to the value that the switched transient reached.
+* The inductors are 1 uH in the transient and 1e12 H only in the AC runs: a 1e12 H
+* inductor carrying the node shunt's picoamperes puts L/dt = 1e25 ohm into the matrix
+* at the first time step, which stopped the transient (timestep too small at vcm).
 bsumdcp sumsourcep 0 v = v(vcmi) + (v(outp) - v(outn))/2
-lsumdcp sumsourcep sumdcp 1e12
+lsumdcp sumsourcep sumdcp 1u
 rsumdcp sumdcp sump 1e15
 bsumdcn sumsourcen 0 v = v(vcmi) - (v(outp) - v(outn))/2
-lsumdcn sumsourcen sumdcn 1e12
+lsumdcn sumsourcen sumdcn 1u
 rsumdcn sumdcn sumn 1e15
-lctrldc xdut.ctrl ctrldc 1e12
+lctrldc xdut.ctrl ctrldc 1u
 rctrldc ctrldc ctrlset 1e15
 vctrlset ctrlset 0 0.6
 
@@ -57,6 +60,9 @@ alter vctrlset dc = $&ctrl_settled
 alter rsumdcp = 1
 alter rsumdcn = 1
 alter rctrldc = 1
+alter lsumdcp = 1e12
+alter lsumdcn = 1e12
+alter lctrldc = 1e12
 
 * DIFFERENTIAL LOOP, TIAN'S METHOD AT THE OTA INPUTS
 delete all
