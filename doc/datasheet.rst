@@ -3,8 +3,9 @@ DUNPAC datasheet
 
 8-bit, 25 MS/s pipelined ADC hard macro in IHP SG13G2 (sg13_lv devices), 1.0 Vpp
 differential input, supply 1.08 to 1.32 V, -40 to 85 C. Every figure below is from the
-schematic at transistor level, from the bench and corner named (``signoff sim
-signoff/dunpac.toml BENCH --corner C``). No block is drawn yet.
+schematic at transistor level, from the bench and corner named, in the run of ``signoff run
+signoff/dunpac.toml`` on a clean clone of 2026-12-23 that the README's table gives. No
+block is drawn yet.
 
 Main figures
 ------------
@@ -17,23 +18,23 @@ Main figures
      - Limit
      - Bench, corner
    * - wake-up, power-down release to every later code within 1 LSB, input +0.252 V
-     - 590.5 ns (tt), 591.3 ns (slow), 590.5 ns (fast)
+     - 610.5 ns (tt), 610.9 ns (slow), 610.5 ns (fast)
      - 1000 ns
      - wake, each corner
    * - wake-up, input +Vr/3
-     - WAKE_THIRD
+     - 610.5 ns (tt), 610.9 ns (slow), 610.5 ns (fast)
      - 1000 ns
      - wake_third, each corner
    * - VALID after release
-     - 670.5 ns (tt)
+     - 690.5 ns (tt), 690.9 ns (slow), 690.5 ns (fast)
      - after the first good code
-     - wake, tt
+     - wake, each corner
    * - active power, 25 MS/s, every supply and reference pin
-     - POWER_MW
+     - 6.05 mW (tt): 5.99 mW from VDDA, 0.057 mW from the references
      - 9 mW
      - power, tt
    * - power-down current, clock running, every supply and reference pin
-     - SLEEP_UA
+     - 6.04 uA (fast): 4.41 uA from VDDA, 1.61 uA from VREFP
      - 10 uA
      - sleep, fast
    * - area

@@ -7,8 +7,9 @@ cases by hand. The circuits of the first cut then changed the plan in a few plac
 them read the specification, the plan and the circuits, worked cases at the worst corner
 and ran short block simulations. Every finding is below with the test or run that now
 covers it. Results are from the schematic, with nominal devices unless a row says
-otherwise, from the runs named in the last column (``signoff sim signoff/dunpac.toml
-BENCH --corner C``, or the CI run of ``signoff run``).
+otherwise, from the run of ``signoff run signoff/dunpac.toml`` on a clean clone of
+2026-12-23 that the README's table gives, except where a row names a block bench run
+alone with ``signoff sim signoff/dunpac.toml BENCH --corner C``.
 
 Findings on the plan
 --------------------
@@ -31,8 +32,8 @@ Findings on the plan
        from an on-resistance sweep over 0.30 to 0.80 V with body effect.
      - ``tgate_ron`` at slow (row switch_on_resistance); ``stage_settle`` at slow,
        case 2 (D = 0, +0.12 V)
-     - 1355 ohm at most (limit 2 kOhm); the D = 0 residue settles to 240.6 mV against
-       240 mV ideal, error 0 % at 16 ns.
+     - 1355 ohm at most (limit 2 kOhm); the D = 0 residue settles to 239.74 mV against
+       240 mV ideal, settling error 0.0000 % at 16 ns.
    * - R2
      - Tracking distortion of the input switch is outside the model.
      - serious
@@ -59,14 +60,14 @@ Findings on the plan
      - ``stage_settle`` (row stage_dac_agreement, case 3 at 1 mV above +Vr/4);
        ``stage_decoder``; convert
      - No case disagrees at tt, slow or fast; the 1 mV case registers D = +1 and its
-       residue is -247.3 mV at slow (ideal -248 mV).
+       residue is -247.69 mV at slow (ideal -248 mV).
    * - R5
      - Switch drivers leak past the power-down limit.
      - serious
      - Each line driver has a sleep device in series on the side that would leak; the
        driver's other device and a keeper hold the line at its off level.
      - ``sleep`` at fast (row sleep_current)
-     - 6.34 uA from every supply and reference pin, clock running (limit 10 uA).
+     - 6.04 uA from every supply and reference pin, clock running (limit 10 uA).
    * - R6
      - The running clock costs more than the power-down budget.
      - serious
@@ -82,8 +83,8 @@ Findings on the plan
        CMFB storage charged directly.
      - ``wake`` and ``wake_third``, with both summing nodes of every OTA set 50 mV apart
        by .ic
-     - See the wake rows in the README; the first code after the window is within
-       1 LSB at tt.
+     - Every code from 610.5 ns (tt, fast) and 610.9 ns (slow) after release lies within
+       1 LSB of the settled code, for both inputs (limit 1000 ns).
    * - R8
      - Window end and VALID can run ahead of the bias.
      - serious
@@ -99,8 +100,9 @@ Findings on the plan
      - A 25-clock top-level run was timed at the slow corner before the record lengths
        were set (below); decks save only the nodes they measure.
      - CPU time of every bench in the README, from the CI run
-     - 9.3 s a clock at slow on one thread. The ramp is 151 conversions (170 clocks), the
-       least that its step limits allow.
+     - 9.3 s a clock at slow on one thread (trapezoidal rule, idle machine). The ramp is 151
+       conversions (170 clocks), the least that its step limits allow; the spec check took
+       3220 s, over the aim of 30 minutes (README, CPU time of CI).
 
 Second reading of the plan
 --------------------------
@@ -134,14 +136,14 @@ Second reading of the plan
      - serious
      - A second wake run at +Vr/3, where every residue is +-Vr/3.
      - ``wake_third`` at every corner (row wake_third)
-     - Held to 1000 ns like the wake row.
+     - 610.5 ns at tt and fast, 610.9 ns at slow (limit 1000 ns); settled code 170.
    * - S4
      - A coarse ramp can hide a reversal at the first-stage thresholds.
      - serious
      - 0.5 LSB a conversion within 8 LSB of each threshold and at most 0.75 LSB
        elsewhere, whatever a clock costs.
      - convert at every corner
-     - The ramp has 151 conversions.
+     - The ramp has 151 conversions; no reversal at tt, slow or fast, span 95 codes.
    * - S5
      - Nothing in the macro makes the 0.25 V summing-node voltage.
      - serious
@@ -191,15 +193,17 @@ multiplier with a kick and a ready flag. The reviewer found these faults in them
      - ``ota_ac`` stopped at 19 ns at the slow corner with an ideal 10 uA bias.
      - serious
      - The OTA benches use the macro's own bias cell, so the current follows the corner.
-     - ``ota_ac`` at slow
-     - 70.2 dB, 78.3 deg, common mode 85.3 deg.
+     - ``ota_ac`` at every corner
+     - 70.29 dB, 78.6 deg, common mode 85.4 deg at slow; every corner runs since its
+       DC paths were changed (failure note "OTA loop-gain bench stopped at its first
+       time step").
    * - C4
      - The last sample taken inside the wake window is wrong by 69 to 85 mV.
      - minor
      - None needed: it comes before VALID and before the first code counted. The window
        now closes while phase 1 is high, so no line glitches at its end.
      - ``wake`` (first_code_ns)
-     - The first code after the window is good at tt.
+     - The first code after the window is good at tt, slow and fast.
 
 Not yet covered: the extracted rows (no layout yet), the model rows, the logic and its
 flow, and the planted faults. They stand in signoff/pending.
