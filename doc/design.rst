@@ -110,6 +110,15 @@ that decide at that instant. The bottom-plate switches open with the late phase.
 deadline of a stage rises about 0.5 ns into its amplify phase and falls with it. The
 register captures there, and the DAC selects follow it.
 
+Each decision register is a master-slave flip-flop on its stage's deadline, so it holds a
+decision for a whole clock, until the stage's next deadline. The registers of stages 1, 3
+and 5 and of the flash change about 0.5 ns after CLK rises; those of stages 2, 4 and 6
+about 0.5 ns after CLK falls. The correction logic, when it is built, is to capture the
+first group on the falling CLK edge and the second on the rising edge, half a clock after
+each change, with those inputs constrained in its flow and its RTL run on decision
+waveforms recorded from the transistors. Until then the convert bench's post script reads
+each register a quarter of a clock after its deadline.
+
 .. list-table::
    :header-rows: 1
 
