@@ -1,7 +1,7 @@
 CONFIG := signoff/dunpac.toml
 PYTHON ?= python3
 
-.PHONY: all convert test unit signoff clean
+.PHONY: all convert test unit pending signoff clean
 
 all: unit
 
@@ -12,10 +12,15 @@ convert:
 	@cat build/signoff/dunpac.sim.convert/spec/convert/tt/codes.txt
 
 # the project's own tests, then the whole sign-off
-test: unit signoff
+test: unit pending signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# every figure not yet met and every part not built yet
+pending:
+	@echo "open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^[[:space:]]*$$/d' signoff/pending
 
 signoff:
 	signoff run $(CONFIG)

@@ -102,7 +102,7 @@ Findings on the plan
      - CPU time of every bench in the README, from the CI run
      - 9.3 s a clock at slow on one thread (trapezoidal rule, idle machine). The ramp is 151
        conversions (170 clocks), the least that its step limits allow; the spec check took
-       3220 s, over the aim of 30 minutes (README, CPU time of CI).
+       3010 s, over the aim of 30 minutes (README, CPU time of CI).
 
 Second reading of the plan
 --------------------------

@@ -17,7 +17,8 @@ A bottom-plate sample-and-hold feeds six identical 1.5-bit flip-around MDAC stag
 
 All figures come from the schematic (no block is drawn yet), with nominal devices unless a row says samples, from the bench and corner named. Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C), fast (ff, bcs passives, 1.32 V, 85 C).
 
-Run: `signoff run signoff/dunpac.toml` on a clean clone, 2026-12-23 (the CI job; report in
+Run: `signoff run signoff/dunpac.toml` from `.ci/run` on a clean clone with an empty HOME,
+2026-12-23, verdict SIGNOFF OPEN (report in
 `build/signoff/dunpac/report.json`, table in `build/signoff/dunpac/spec/table.md`). Every
 figure is from the schematic, at transistor level.
 
@@ -62,7 +63,7 @@ Rows marked open stand in `signoff/pending` with their best figure; the parts no
 Two commands, from a clone with the tools below on the machine:
 
     make convert    # the converter turns the ramp into codes at tt and prints the codes and figures
-    make test       # the project's own tests, then the whole sign-off
+    make test       # the project's own tests, the open items of signoff/pending, then the whole sign-off
 
 `.ci/run` installs what the project uses into a fresh environment (a Python virtual environment with the packages in `requirements.txt`, and make or Python from Debian if missing) and calls `make test`. It passes with an empty HOME.
 
@@ -72,24 +73,25 @@ Required tools, which the machine provides: ngspice 45 with the IHP SG13G2 PDK u
 
 Each ngspice run is one thread; `signoff run` runs up to eight at once on the eight cores
 of this machine. The times below are the wall time of each run on its own thread, from
-the file times of the run folders of the clean-clone run of 2026-12-23 named above, in
-which all eight cores were busy (so they are close to CPU time, and a little above it).
+the file times of the run folders of the CI run of 2026-12-23 (`.ci/run` on a clean clone
+with an empty HOME), in which all eight cores were busy (so they are close to CPU time, and a little above it).
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| convert | 3 corners | 3219 | 9534 |
-| wake | 3 corners | 606 | 1769 |
-| wake_third | 3 corners | 589 | 1744 |
-| stage_settle | 3 corners | 308 | 897 |
-| power | tt | 392 | 392 |
-| comparator_offset | 40 samples at tt | 16 | 509 |
-| comparator_speed | 3 corners | 39 | 106 |
-| ota_ac | 3 corners | 45 | 78 |
-| sleep | fast | 70 | 70 |
-| bias_startup | 3 corners | 10 | 30 |
-| tgate_ron | slow | under 1 | under 1 |
+| convert | 3 corners | 3010 | 8975 |
+| wake | 3 corners | 685 | 2032 |
+| wake_third | 3 corners | 656 | 1934 |
+| stage_settle | 3 corners | 381 | 1092 |
+| power | tt | 453 | 453 |
+| comparator_offset | 40 samples at tt | 19 | 585 |
+| comparator_speed | 3 corners | 38 | 109 |
+| ota_ac | 3 corners | 32 | 90 |
+| sleep | fast | 79 | 79 |
+| bias_startup | 3 corners | 13 | 35 |
+| tgate_ron | slow | 1 | 1 |
 
-The spec check took 3220 s, set by the convert run at the slow corner. That is over the
+The spec check took 3010 s, set by the convert run at the slow corner, and the whole of
+`.ci/run` 50 min 17 s (256 min of CPU). That is over the
 aim of about 30 minutes for the whole of CI. A 10-clock run of the top level at the slow
 corner was timed first, at 9.3 s a clock on one thread with the trapezoidal rule and the
 machine otherwise idle; the convert run at slow took 19 s a clock (170 clocks) with Gear
