@@ -181,7 +181,7 @@ multiplier with a kick and a ready flag. The reviewer found these faults in them
      - The first-stage outputs are shorted together with the output tie (3u/0.5u NMOS,
        long enough to conduct at the slow corner).
      - ``stage_settle``, cases 2 and 5 (row stage_memory)
-     - 0.008 mV at tt and 0.135 mV at slow.
+     - 0.007 mV at tt, 0.135 mV at slow and 0.019 mV at fast.
    * - C2
      - The settling readings at 16, 17 and 18 ns fell on the next stage's sampling edge
        at the slow corner, so the script could not extrapolate.

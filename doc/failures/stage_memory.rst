@@ -16,5 +16,6 @@ carried the difference into the sampled charge.
 Fix: an NMOS shorts the two first-stage outputs while the output is tied (same control
 line). At 2u/0.13u it left 1.97 mV of memory at the slow corner, where its gate drive is
 small, so it is 3u/0.5u, whose threshold is lower. stage_settle now measures the memory
-(+0.12 V after +0.49 V against after -0.49 V): 0.008 mV at tt, 0.135 mV at slow and
-0.019 mV at fast. The ramp at tt then gave no reversal and no missing code.
+(+0.12 V after +0.49 V against after -0.49 V): 0.007 mV at tt, 0.135 mV at slow and
+0.019 mV at fast, and the convert ramp gives no reversal at tt, slow or fast (schematic,
+in the CI run of 2026-12-23 on a clean clone).

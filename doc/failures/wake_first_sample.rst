@@ -11,4 +11,5 @@ correction read it as a sampling instant.
 
 Fix: the window end passes through a latch that is transparent while the late phase 1 is
 high, so the wake line falls while both phase-1 lines are already high and no line
-glitches. The first code after the window is now good at every corner.
+glitches. The first code after the window is now good at tt, slow and fast (wake and
+wake_third, schematic, in the CI run of 2026-12-23 on a clean clone).
