@@ -20,7 +20,8 @@ vcm cms 0 0.55
 rcm cms vcm 20
 
 * CLOCK
-vclk clks 0 pulse(0 {vdd} 10n 0.2n 0.2n 19.8n 40n)
+.param duty=0.5
+vclk clks 0 pulse(0 {vdd} 10n 0.2n 0.2n {duty*40n - 0.2n} 40n)
 rclk clks clk 50
 
 * INPUT, THROUGH 50 OHM A SIDE

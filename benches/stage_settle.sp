@@ -11,7 +11,8 @@ vcm cms 0 0.55
 rcm cms vcm 20
 
 * CLOCK, POWER-DOWN
-vclk clks 0 pulse(0 {vdd} 10n 0.2n 0.2n 19.8n 40n)
+.param duty=0.5
+vclk clks 0 pulse(0 {vdd} 10n 0.2n 0.2n {duty*40n - 0.2n} 40n)
 rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 rpd pds pd 50
