@@ -7,7 +7,7 @@ vb b 0 0.551
 vsa sa 0 0.55
 vsb sb 0 0.551
 x1 a b en 0 vdd 0 tgate
-x2 sa sb en 0 vdd 0 tgate_sh
+x2 sa sb en 0 0 tgate_sh
 
 .control
 set num_threads=1

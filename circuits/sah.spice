@@ -7,8 +7,8 @@
 xcap topp botp botp topn botn botn mdac_caps
 
 * INPUT SWITCHES
-xinp vinp botp phs phsb vdd vss tgate_sh
-xinn vinn botn phs phsb vdd vss tgate_sh
+xinp vinp botp phs phsb vss tgate_sh
+xinn vinn botn phs phsb vss tgate_sh
 
 * SUMMING NODES
 * opened by the early phase, so the sampling instant is signal independent
@@ -31,4 +31,7 @@ ctopp topp vss 3f
 ctopn topn vss 3f
 coutp voutp vss 20f
 coutn voutn vss 20f
+* n-well of each input switch pmos on its input, about 90 um2 and 37 um of edge
+cwellp vinp vss 25f
+cwelln vinn vss 25f
 .ends

@@ -1,0 +1,33 @@
+Sample-and-hold input switch
+============================
+
+On-resistance spread over the input range
+-----------------------------------------
+The input switch must vary by no more than 220 ohm over 0.30 to 0.80 V at ss, 1.08 V and
+-40 C (row sh_switch_spread, ``tgate_ron`` at slow), because the tracking lag that the held
+sample freezes follows Ron(v). The first cut was a 48u/64u transmission gate at L = 0.3u
+with the pmos well on vdd, which gave 331 ohm. Ron peaks at 0.65 V (372 ohm), where the
+nmos is nearly off and the pmos carries the sample with 0.43 V of source-to-well bias.
+
+We tried two remedies in a sweep of the same devices at the slow corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Switch
+     - Spread at slow, ohm
+   * - 1
+     - 48u/64u, pmos well on vdd
+     - 331
+   * - 2
+     - 48u/64u, pmos in a well of its own tied to the input side
+     - 192
+
+Widening alone would need about 1.5 times the gate area (72u/96u) and the same again on
+the phase lines, so we kept the size and took the body effect away. The pmos well now sits
+on the input, which is driven by the host through 50 ohm, and its junction to the
+substrate (about 25 fF, an estimate in the sample-and-hold until it is drawn) loads the
+source side only. In the hold phase the bottom plate can sit up to 0.5 V above the input,
+which forward-biases the pmos drain junction into its well slightly. That current is
+supplied by the OTA output and does not disturb the charge on the summing node.
