@@ -29,5 +29,6 @@ the phase lines, so we kept the size and took the body effect away. The pmos wel
 on the input, which is driven by the host through 50 ohm, and its junction to the
 substrate (about 25 fF, an estimate in the sample-and-hold until it is drawn) loads the
 source side only. In the hold phase the bottom plate can sit up to 0.5 V above the input,
-which forward-biases the pmos drain junction into its well slightly. That current is
-supplied by the OTA output and does not disturb the charge on the summing node.
+which biases the pmos drain junction forward into its well. That current is drawn from
+the OTA output, not from the summing node, so it loads the amplifier and leaves the held
+charge alone.
