@@ -159,27 +159,30 @@ end
 
 * GLITCHES
 * Largest excursion of a line from its intended level: a line that must stay off, from
-* 1 ns before dl to 1.5 ns after it falls, and the selected line once it is up.
+* 1 ns before dl to 1.5 ns after it falls, and the selected line once it is up until
+* 0.5 ns before dl starts to fall, where it is meant to turn off.
 let glitch = 0
 let k = 0
 while k lt 6
   let start = 9e-9 + 40e-9*k
   let stop = 30.5e-9 + 40e-9*k
   let settled = 10.6e-9 + 40e-9*k
-  let falling = 29e-9 + 40e-9*k
-  foreach select dacp dacz dacn
-    if $select eq dacp
-      let own = 1
+  let falling = 28.4e-9 + 40e-9*k
+  * The loop runs over the decisions, not the line names, because eq between two
+  * names compares the node vectors of those names.
+  foreach own 1 0 -1
+    if $own = 1
+      set select = dacp
     end
-    if $select eq dacz
-      let own = 0
+    if $own = 0
+      set select = dacz
     end
-    if $select eq dacn
-      let own = -1
+    if $own = -1
+      set select = dacn
     end
     let top = 0
     let bottom = supply
-    if own ne expected[$&k]
+    if $own ne expected[$&k]
       meas tran top max v($select) from=$&start to=$&stop
       meas tran bottom min v({$select}b) from=$&start to=$&stop
       let excursion = top

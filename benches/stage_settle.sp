@@ -12,7 +12,10 @@ rcm cms vcm 20
 
 * CLOCK, POWER-DOWN
 .param duty=0.5
-vclk clks 0 pulse(0 {vdd} 10n 0.2n 0.2n {duty*40n - 0.2n} 40n)
+* 28 clocks, then two amplify phases held for 200 ns, whose ends give the final residues
+vclk clockeds 0 pulse(0 {vdd} 10n 0.2n 0.2n {duty*40n - 0.2n} 40n 28)
+vheld clks clockeds pwl(0 0 1130n 0 1130.2n {vdd} 1330n {vdd} 1330.2n 0 1350n 0 1350.2n {vdd}
++ 1550n {vdd} 1550.2n 0)
 rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 rpd pds pd 50
@@ -20,11 +23,14 @@ rpd pds pd 50
 * STAGE INPUT
 * one differential level a clock, changed in the middle of phase 1 while stage 1 amplifies:
 * -0.49 V, then +0.49 V (full-scale step, D = +1), +0.12 V (D = 0), +0.126 V (1 mV above
-* +Vr/4), -0.49 V (D = -1) and +0.12 V again, whose residue must not remember -0.49 V
+* +Vr/4), -0.49 V (D = -1), +0.12 V again, whose residue must not remember -0.49 V, and
+* -0.49 V; then the held phases, +0.49 V after -0.49 V and -0.49 V after +0.49 V
 vinp inps 0 pwl(0 0.3050 859.8n 0.3050 860n 0.7950 899.8n 0.7950 900n 0.6100 939.8n
-+ 0.6100 940n 0.6130 979.8n 0.6130 980n 0.3050 1019.8n 0.3050 1020n 0.6100)
++ 0.6100 940n 0.6130 979.8n 0.6130 980n 0.3050 1019.8n 0.3050 1020n 0.6100 1059.8n 0.6100
++ 1060n 0.3050 1099.8n 0.3050 1100n 0.7950 1229.8n 0.7950 1230n 0.3050)
 vinn inns 0 pwl(0 0.7950 859.8n 0.7950 860n 0.3050 899.8n 0.3050 900n 0.4900 939.8n
-+ 0.4900 940n 0.4870 979.8n 0.4870 980n 0.7950 1019.8n 0.7950 1020n 0.4900)
++ 0.4900 940n 0.4870 979.8n 0.4870 980n 0.7950 1019.8n 0.7950 1020n 0.4900 1059.8n 0.4900
++ 1060n 0.7950 1099.8n 0.7950 1100n 0.3050 1229.8n 0.3050 1230n 0.7950)
 rinp inps vinp 50
 rinn inns vinn 50
 
@@ -46,7 +52,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save ph1 s1p s1n b1p b1n
-tran 0.1n 1100n uic
+tran 0.1n 1560n uic
 rusage totiter tranpoints
 linearize
 let residue = v(s1p) - v(s1n)

@@ -1,4 +1,4 @@
-"""Post script of the stage_settle bench: residue error 16 ns into each amplify phase."""
+"""Post script of the stage_settle bench: first-stage residue 16 ns into its amplify phase."""
 
 import argparse
 import os
@@ -9,33 +9,30 @@ import numpy as np
 from .correction import decision
 from .records import RecordError, logic_level, read_record, value_at
 
-SETTLED_VOLTS = 20e-6  # successive readings closer than this count as settled
+READING_NS = 16  # the settling deadline, counted from the amplify phase start
+DECISION_NS = 10  # the registered decision is read here
+FINAL_BEFORE_END_NS = 5  # the final value of a held phase is read this long before it ends
+HELD_NS = 150  # a held amplify phase lasts at least this long
 
 
-# readings 14, 15 and 16 ns into the amplify phase; the next stage samples from about 17 ns
-# at the slow corner, so later readings would see its sampling edge
-READINGS_NS = (14, 15, 16)
+def amplify_phases(time, phase, threshold):
+    """(start, end) of every whole interval in which the phase line is above the threshold."""
+    above = phase > threshold
+    starts = time[1:][~above[:-1] & above[1:]]
+    ends = time[1:][above[:-1] & ~above[1:]]
+    phases = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            phases.append((float(start), float(later[0])))
+    return phases
 
 
-def final_value(v14, v15, v16):
-    """Aitken's extrapolation of readings 1 ns apart to the settled residue."""
-    first, second = v15 - v14, v16 - v15
-    if abs(first) < SETTLED_VOLTS and abs(second) < SETTLED_VOLTS:
-        return v16
-    if first == 0:
-        raise RecordError("the residue stops and moves again, it is not settling")
-    ratio = second / first
-    if abs(ratio) >= 1:
-        raise RecordError(f"the residue is not settling (ratio {ratio:.3f})")
-    return v16 + second * ratio / (1 - ratio)
-
-
-def error_percent(v14, v15, v16):
-    """Error 16 ns in, as a percentage of the settled residue."""
-    final = final_value(v14, v15, v16)
+def error_percent(reading, final):
+    """Distance of the reading from the final residue, as a percentage of the final residue."""
     if abs(final) < 1e-3:
-        raise RecordError("a settled residue under 1 mV gives no relative error")
-    return 100 * abs(v16 - final) / abs(final)
+        raise RecordError("a final residue under 1 mV gives no relative error")
+    return 100 * abs(reading - final) / abs(final)
 
 
 def memory_mv(first, second):
@@ -55,11 +52,13 @@ def arguments(argv):
     parser.add_argument("--record", default="stage_settle.txt", help="wrdata file in the run folder")
     parser.add_argument("--first", type=float, required=True, help="first amplify phase counted starts after this, s")
     parser.add_argument("--inputs", type=float, nargs="+", required=True,
-                        help="differential stage input of each amplify phase counted, V")
+                        help="differential stage input of each clocked amplify phase counted, V")
+    parser.add_argument("--held", type=float, nargs="+", required=True,
+                        help="differential stage input of each held amplify phase after them, V")
     parser.add_argument("--vr", type=float, default=0.5, help="reference, V")
     parser.add_argument("--agree", type=float, default=0.02, help="residue tolerance against 2Vin - D Vr, V")
     parser.add_argument("--memory", type=int, nargs=2, metavar="CASE",
-                        help="two cases (counted from 1) with the same input after different predecessors")
+                        help="two clocked cases (counted from 1) with the same input after different predecessors")
     return parser.parse_args(argv)
 
 
@@ -69,26 +68,34 @@ def main(argv=None):
     supply = float(os.environ["SIGNOFF_VDD"])
     record = read_record(os.path.join(folder, options.record), ["ph1", "residue", "b1p", "b1n"])
     time = record["time"]
-    above = record["ph1"] > supply / 2
-    starts = time[1:][~above[:-1] & above[1:]]
-    starts = starts[starts > options.first][: len(options.inputs)]
-    if len(starts) < len(options.inputs):
-        raise RecordError(f"{len(starts)} amplify phases in the record, {len(options.inputs)} needed")
+    phases = [phase for phase in amplify_phases(time, record["ph1"], supply / 2) if phase[0] > options.first]
+    wanted = len(options.inputs) + len(options.held)
+    if len(phases) < wanted:
+        raise RecordError(f"{len(phases)} amplify phases in the record, {wanted} needed")
+    phases = phases[:wanted]
+    for number, (start, end) in enumerate(phases, start=1):
+        held = number > len(options.inputs)
+        if held != (end - start > HELD_NS * 1e-9):
+            raise RecordError(f"amplify phase {number} lasts {(end - start) * 1e9:.1f} ns, "
+                              f"which does not fit a {'held' if held else 'clocked'} case")
 
-    errors, residues, mismatches = [], [], 0
-    for start, stage_input in zip(starts, options.inputs):
-        readings = [value_at(time, record["residue"], start + delay * 1e-9) for delay in READINGS_NS]
-        error = error_percent(*readings)
-        errors.append(error)
-        residues.append(final_value(*readings))
-        bits = [logic_level(value_at(time, record[name], start + 10e-9), supply) for name in ("b1p", "b1n")]
+    residues, errors, mismatches = [], [], 0
+    for number, ((start, end), stage_input) in enumerate(zip(phases, options.inputs + options.held), start=1):
+        reading = value_at(time, record["residue"], start + READING_NS * 1e-9)
+        residues.append(reading)
+        bits = [logic_level(value_at(time, record[name], start + DECISION_NS * 1e-9), supply)
+                for name in ("b1p", "b1n")]
         expected = 2 * stage_input - decision(*bits) * options.vr
-        if abs(residues[-1] - expected) > options.agree:
+        if abs(reading - expected) > options.agree:
             mismatches += 1
-        print(f"case_{len(errors)}_input_mv = {stage_input * 1e3:.1f}")
-        print(f"case_{len(errors)}_decision = {decision(*bits)}")
-        print(f"case_{len(errors)}_residue_mv = {residues[-1] * 1e3:.2f}")
-        print(f"case_{len(errors)}_error_pct = {error:.4f}")
+        print(f"case_{number}_input_mv = {stage_input * 1e3:.1f}")
+        print(f"case_{number}_decision = {decision(*bits)}")
+        print(f"case_{number}_residue_mv = {reading * 1e3:.2f}")
+        if number > len(options.inputs):
+            final = value_at(time, record["residue"], end - FINAL_BEFORE_END_NS * 1e-9)
+            errors.append(error_percent(reading, final))
+            print(f"case_{number}_final_mv = {final * 1e3:.2f}")
+            print(f"case_{number}_error_pct = {errors[-1]:.4f}")
 
     print(f"error_pct = {worst(errors):.4f}")
     print(f"dac_mismatches = {mismatches}")

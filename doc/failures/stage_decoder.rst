@@ -34,3 +34,14 @@ Bench: power-down current read too high
 Measured 8 ns after pdb fell, the power-down current read 336 nA at the fast corner. The
 header's virtual supply and the stack nodes settle over about 400 ns. The bench now
 takes the current from 700 to 800 ns in a second, coarse run.
+
+Bench: glitch figure compared line names
+----------------------------------------
+The stage_decoder bench printed a glitch of 1107 mV at the slow corner (and at ss, -40 C
+with bcs passives), against 10 mV at tt. The deck chose each line's intended state with
+``if $select eq dacp``, and ngspice compares the node vectors of the two names there, not
+the strings. At some corners that test marked the wrong line as the selected one and
+measured a line that was meant to be off as if it had to stay on. The loop now runs over
+the decisions (1, 0, -1) and sets the line name from them. The selected line is judged up
+to 0.5 ns before dl starts to fall. The figure is now 10.6 mV at slow, 10.0 mV at tt and
+9.0 mV at fast (``signoff sim signoff/dunpac.toml stage_decoder --corner C``, schematic).
