@@ -61,3 +61,17 @@ Operating conditions
    * - pipeline latency
      - 4 clocks from the sampling instant to the last stage bit; VALID rises 6 clocks
        after the wake window ends
+
+Power-up sequence
+-----------------
+
+PD must be held high while VDDA, VDDD and the references ramp, and released only once
+the supplies are within their range. PD high resets the release synchroniser, the window
+and VALID counters, the decision registers and the bias start-up latch, so the macro
+leaves power-down in the same state after power-up as after any sleep. With PD low during
+the ramp those registers wake in an unknown state, and a window can be skipped or VALID
+can rise over unsettled codes. The macro has no power-on reset of its own.
+
+The powerup bench ramps every supply, reference and input from zero in 500 ns with PD
+following the supply, and releases PD 200 ns after the ramp. Its wake-up is counted from
+that release (rows powerup and powerup_valid_codes).
