@@ -1,40 +1,24 @@
-* tgate_ron: switch on-resistance over the signal range, with body effect
+* tgate_ron: MDAC switch on-resistance over the signal range, with body effect
 .option reltol=1e-4
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 va a 0 0.55
 vb b 0 0.551
-vsa sa 0 0.55
-vsb sb 0 0.551
 x1 a b en 0 vdd 0 tgate
-x2 sa sb en 0 vdd 0 tgate_sh
 
 .control
 set num_threads=1
 let ron_max = 0
-let sh_max = 0
-let sh_min = 1e9
 foreach v 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80
   alter va dc=$v
   alter vb dc=$v+0.001
-  alter vsa dc=$v
-  alter vsb dc=$v+0.001
   op
   let ron = 0.001/(-i(vb))
-  let sh = 0.001/(-i(vsb))
   if ron > ron_max
     let ron_max = ron
   end
-  if sh > sh_max
-    let sh_max = sh
-  end
-  if sh < sh_min
-    let sh_min = sh
-  end
 end
 let ron_max_ohm = ron_max
-let sh_ron_max_ohm = sh_max
-let sh_spread_ohm = sh_max - sh_min
-print ron_max_ohm sh_ron_max_ohm sh_spread_ohm
+print ron_max_ohm
 .endc
 .end

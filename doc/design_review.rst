@@ -39,7 +39,7 @@ Findings on the plan
      - serious
      - Input switch widened to 48u/64u; the model is to take a tracking term from the
        switch sweep at its corner.
-     - ``tgate_ron`` at slow (row sh_switch_spread); model_sndr at slow
+     - ``tgate_sh_ron`` at slow (row sh_switch_spread); model_sndr at slow
      - Spread 331 ohm against 220 ohm: not met, listed in signoff/pending. The model is
        not built yet, so the tracking term is not covered.
    * - R3
