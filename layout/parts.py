@@ -74,9 +74,12 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
                 vx = x - half_x + i * pitch
                 vy = y - half_y + j * pitch
                 rect(cell, VIAS[level], vx, vy, vx + VIA, vy + VIA)
-    # 0.05 endcap on every side covers both enclosure rules at once
+    # 0.05 endcap on every side covers both enclosure rules at once; a lone via's inner pads
+    # are stretched along y to the 0.144 um2 minimum area of Metal2 to Metal5
     for level in range(first, last + 1):
-        rect(cell, METALS[level], x - half_x - 0.05, y - half_y - 0.05, x + half_x + 0.05, y + half_y + 0.05)
+        stretch = 0.11 if first < level < last and rows == 1 and columns == 1 else 0
+        rect(cell, METALS[level], x - half_x - 0.05, y - half_y - 0.05 - stretch,
+             x + half_x + 0.05, y + half_y + 0.05 + stretch)
 
 
 def label(cell, layer, text, x, y):
