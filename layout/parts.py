@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import tempfile
@@ -130,25 +131,32 @@ class Mos:
     """A placed MOS PCell with the positions of its fingers."""
 
     def __init__(self, cell, kit, kind, w, l, ng, x, y, mirror=False):
+        """Origin (x, y) at the lower left of the active area; a mirrored device is flipped
+        left to right about x, so it lies to the left of x."""
         self.device = kit.device(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         self.width = w / ng
         self.l = l
         self.ng = ng
         self.x = x
         self.y = y
-        self.reference = gdstk.Reference(self.device, (x, y))
+        if mirror:
+            self.reference = gdstk.Reference(self.device, (x, y), rotation=math.pi, x_reflection=True)
+        else:
+            self.reference = gdstk.Reference(self.device, (x, y))
         cell.add(self.reference)
+        place = (lambda a, b: (x - b, x - a)) if mirror else (lambda a, b: (x + a, x + b))
         strips = set()
         for polygon in self.device.get_polygons(layer=LAYER["metal1"][0], datatype=0):
             (x0, y0), (x1, y1) = polygon.bounding_box()
             if abs((y1 - y0) - self.width) < 1e-3:
-                strips.add((round(x0, 3), round(x1, 3)))
-        self.strips = [(x + a, x + b) for a, b in sorted(strips)]
+                strips.add(place(round(x0, 3), round(x1, 3)))
         gates = set()
         for polygon in self.device.get_polygons(layer=LAYER["gatpoly"][0], datatype=0):
             (x0, y0), (x1, y1) = polygon.bounding_box()
-            gates.add((round(x0, 3), round(x1, 3)))
-        self.gates = [(x + a, x + b) for a, b in sorted(gates)]
+            gates.add(place(round(x0, 3), round(x1, 3)))
+        # strip 0 is the source side of the PCell, mirrored or not
+        self.strips = sorted(strips, reverse=mirror)
+        self.gates = sorted(gates, reverse=mirror)
         assert len(self.strips) == ng + 1 and len(self.gates) == ng, (kind, w, l, ng)
 
     @property
@@ -157,11 +165,11 @@ class Mos:
 
     @property
     def left(self):
-        return self.strips[0][0] - 0.07
+        return min(a for a, b in self.strips) - 0.07
 
     @property
     def right(self):
-        return self.strips[-1][1] + 0.07
+        return max(b for a, b in self.strips) + 0.07
 
     def centre(self, index):
         a, b = self.strips[index]
@@ -174,13 +182,27 @@ class Mos:
             base, sign = self.top, 1
         else:
             base, sign = self.y, -1
-        x0, x1 = centres[0] - 0.15, centres[-1] + 0.15
+        x0, x1 = min(centres) - 0.15, max(centres) + 0.15
         # widen short gates so that the contacts keep 0.07 of poly around them
-        rect(cell, "gatpoly", min(x0, self.gates[0][0]), base + sign * 0.18,
-             max(x1, self.gates[-1][1]), base + sign * 0.50)
+        rect(cell, "gatpoly", min(x0, min(a for a, b in self.gates)), base + sign * 0.18,
+             max(x1, max(b for a, b in self.gates)), base + sign * 0.50)
         for centre in centres:
             rect(cell, "cont", centre - CONT / 2, base + sign * 0.27, centre + CONT / 2, base + sign * 0.43)
-        return rect(cell, "metal1", x0 + 0.02, base + sign * 0.22, x1 - 0.02, base + sign * 0.48)
+        # at least 0.4 of M1 for its minimum area
+        x0, x1 = min(x0 + 0.02, (x0 + x1) / 2 - 0.2), max(x1 - 0.02, (x0 + x1) / 2 + 0.2)
+        return rect(cell, "metal1", x0, base + sign * 0.22, x1, base + sign * 0.48)
+
+    def gate_pad(self, cell, index, side="top"):
+        """Contact on one gate end alone, for fingers that belong to different nets."""
+        a, b = self.gates[index]
+        centre = (a + b) / 2
+        base, sign = (self.top, 1) if side == "top" else (self.y, -1)
+        rect(cell, "gatpoly", min(a, centre - 0.15), base + sign * 0.18, max(b, centre + 0.15), base + sign * 0.50)
+        rect(cell, "cont", centre - CONT / 2, base + sign * 0.27, centre + CONT / 2, base + sign * 0.43)
+        return rect(cell, "metal1", centre - 0.2, base + sign * 0.22, centre + 0.2, base + sign * 0.48)
+
+    def gate_y(self, side="top"):
+        return self.top + 0.35 if side == "top" else self.y - 0.35
 
     def strap(self, cell, indices, side="bottom", reach=0.46):
         """M1 bar joining the listed strips beyond the active area on one side."""
@@ -188,11 +210,12 @@ class Mos:
             base, sign = self.top, 1
         else:
             base, sign = self.y, -1
+        edges = []
         for index in indices:
             a, b = self.strips[index]
             rect(cell, "metal1", a, base, b, base + sign * (reach - 0.13))
-        a, b = self.strips[indices[0]][0], self.strips[indices[-1]][1]
-        return rect(cell, "metal1", a, base + sign * (reach - 0.26), b, base + sign * reach)
+            edges += [a, b]
+        return rect(cell, "metal1", min(edges), base + sign * (reach - 0.26), max(edges), base + sign * reach)
 
     def drain_via(self, cell, index, top="metal2", rows=None):
         """Via1 column on one strip, widened in M1 for the via enclosure."""
@@ -203,3 +226,17 @@ class Mos:
         via(cell, x, y, "metal1", top, rows=rows)
         half = (rows * VIA + (rows - 1) * VIA_SPACE) / 2 + 0.05
         return (x - VIA / 2 - 0.05, y - half, x + VIA / 2 + 0.05, y + half)
+
+
+def riser(cell, x, start, end, track_layer="metal3"):
+    """Via1 onto M1 at (x, start), M2 up or down to end, then a via onto the track there."""
+    via(cell, x, start, "metal1", "metal2")
+    # a short riser is as wide as its pads, to leave no notch between them
+    vwire(cell, "metal2", x, start, end, 0.29 if abs(end - start) < 0.7 else None)
+    if track_layer != "metal2":
+        via(cell, x, end, "metal2", track_layer)
+
+
+def track(cell, y, x0, x1, layer="metal3"):
+    """Horizontal track on M3 that reaches past the via pads at both ends."""
+    return hwire(cell, layer, min(x0, x1) - 0.145, max(x0, x1) + 0.145, y)
