@@ -23,10 +23,8 @@ xfln botn voutn pha phab vdd vss tgate
 * the p-side summing node is the inverting input for voutp
 xota topn topp voutp voutn vcm vbp vbn pha phab phs phsb rsts rstsb wake wakeb pd pdb vdd vss ota
 
-* WIRE AND BOTTOM-PLATE ESTIMATES
-* 5 fF per cap_cmim unit on its bottom plate, 3 fF per summing node, 20 fF per output
-cbotp botp vss 20f
-cbotn botn vss 20f
+* WIRE ESTIMATES
+* 3 fF per summing node, 20 fF per output; the bottom plates come from the drawn mdac_caps
 ctopp topp vss 3f
 ctopn topn vss 3f
 coutp voutp vss 20f

@@ -34,12 +34,8 @@ xchi vinp vinn thi tlo cmp highabove highbelow vdd vss comparator
 xclo vinp vinn tlo thi cmp lowabove lowbelow vdd vss comparator
 xdec highabove lowbelow dl pdb dacp dacpb dacz daczb dacn dacnb bpos bneg vdd vss stage_decoder
 
-* WIRE AND BOTTOM-PLATE ESTIMATES
-* 5 fF per cap_cmim unit on its bottom plate, 3 fF per summing node, 20 fF per output
-ccsp csp vss 10f
-ccfp cfp vss 10f
-ccsn csn vss 10f
-ccfn cfn vss 10f
+* WIRE ESTIMATES
+* 3 fF per summing node, 20 fF per output; the bottom plates come from the drawn mdac_caps
 ctopp topp vss 3f
 ctopn topn vss 3f
 coutp voutp vss 20f

@@ -171,7 +171,7 @@ Y_SR_PMOS = 17.7   # 0.4 above the latch pmos: their pSD may not come closer tha
 Y_SR_NMOS = 22.3
 TRACKS = {
     "inp": 6.1, "refn": 6.7, "inn": 7.3, "refp": 7.9, "drainr": 8.5, "drainl": 9.1,
-    "latchl": 11.9, "clk": 12.5, "latchr": 13.1,
+    "latchl": 11.9, "clk": 12.9, "latchr": 13.9,
     "latchl_sr": 19.5, "latchr_sr": 20.1, "above": 20.7, "below": 21.3,
 }
 EDGE = 12.0        # vss columns
