@@ -170,7 +170,7 @@ Y_PMOS = 15.2
 Y_SR_PMOS = 17.7   # 0.4 above the latch pmos: their pSD may not come closer than 0.31
 Y_SR_NMOS = 22.3
 TRACKS = {
-    "inp": 6.1, "refn": 6.7, "inn": 7.3, "refp": 7.9, "drainr": 8.5, "drainl": 9.1,
+    "inp": 6.1, "inn": 6.7, "refp": 7.3, "refn": 7.9, "low": 8.9, "high": 9.5,
     "latchl": 11.9, "clk": 12.9, "latchr": 13.9,
     "latchl_sr": 19.5, "latchr_sr": 20.1, "above": 20.7, "below": 21.3,
 }
@@ -214,12 +214,31 @@ def comparator(kit):
     bar = row.strap(cell, [0, 2, 4, 6, 8], "bottom")
     for index in (1, 3, 5, 7):
         drain = row.drain_via(cell, index)
-        branch = "drainl" if index in (3, 5) else "drainr"
         x = row.centre(index)
-        vwire(cell, "metal2", x, (drain[1] + drain[3]) / 2, TRACKS[branch])
-        via(cell, x, TRACKS[branch], "metal2", "metal3")
-        tap(branch, x)
+        level = "low" if index in (3, 7) else "high"
+        vwire(cell, "metal2", x, (drain[1] + drain[3]) / 2, TRACKS[level])
+        via(cell, x, TRACKS[level], "metal2", "metal3")
     riser(cell, 0, (bar[1] + bar[3]) / 2, 1.25, "metal2")
+
+    # PAIR DRAINS
+    # The two drain nets must carry the same wiring, or the faster branch wins (a first cut
+    # had 25 mV of offset from this). They swap tracks at the centre line, drainl low on the
+    # left and high on the right, so each net has the mirror image of the other's
+    # neighbours. The gate tracks are ordered so that the gate risers beside each drain
+    # riser add up to the same length on both branches.
+    reach = 4.4
+    low, high = TRACKS["low"], TRACKS["high"]
+    track(cell, low, -reach, -0.55)
+    via(cell, -0.55, low, "metal3", "metal4")
+    vwire(cell, "metal4", -0.55, low, high)
+    hwire(cell, "metal4", -0.65, 0.65, high)
+    via(cell, 0.55, high, "metal3", "metal4")
+    track(cell, high, 0.55, reach)
+    track(cell, high, -reach, 0)
+    vwire(cell, "metal2", 0, low, high, 0.29)
+    via(cell, 0, high, "metal2", "metal3")
+    via(cell, 0, low, "metal2", "metal3")
+    track(cell, low, 0, reach)
     for side in (-1, 1):
         dummy = Mos(cell, kit, "nmos", 1.5, 0.8, 1, side * 5.47, Y_INPUT, mirror=side < 0)
         gate = dummy.gate_bar(cell, "top")
@@ -238,13 +257,10 @@ def comparator(kit):
     for side in (-1, 1):
         left = side < 0
         near, far = ("latchl", "latchr") if left else ("latchr", "latchl")
-        branch = "drainl" if left else "drainr"
+        pair = TRACKS["low"]
         nmos = Mos(cell, kit, "nmos", 2, 0.2, 2, side * 2.33, Y_LATCH, mirror=not left)
         strap = nmos.strap(cell, [0, 2], "bottom")
-        # the left one meets the inner drain riser of the input row, the right one stays clear of it
-        x = -1.18 if left else 2.18
-        riser(cell, x, (strap[1] + strap[3]) / 2, TRACKS[branch])
-        tap(branch, x)
+        riser(cell, side * 2.18, (strap[1] + strap[3]) / 2, pair)
         ndrain = nmos.drain_via(cell, 1)
         ngate = nmos.gate_bar(cell, "top")
         rect(cell, "metal1", side * 2.845, ngate[1], ngate[2] if left else ngate[0], ngate[3])
@@ -273,23 +289,22 @@ def comparator(kit):
         tap("clk", x)
 
         # reset of the pair drain
-        resetd = Mos(cell, kit, "pmos", 0.5, 0.13, 1, side * 4.2, Y_PMOS, mirror=not left)
+        resetd = Mos(cell, kit, "pmos", 0.5, 0.13, 1, side * 5.06, Y_PMOS, mirror=not left)
         resetd.strap(cell, [0], "top", reach=1.46)
         ddrain = resetd.drain_via(cell, 1)
-        vwire(cell, "metal2", side * 3.54, (ddrain[1] + ddrain[3]) / 2, TRACKS[branch])
-        via(cell, side * 3.54, TRACKS[branch], "metal2", "metal3")
-        tap(branch, side * 3.54)
+        vwire(cell, "metal2", side * 4.4, (ddrain[1] + ddrain[3]) / 2, pair)
+        via(cell, side * 4.4, pair, "metal2", "metal3")
         dgate = resetd.gate_bar(cell, "bottom")
-        rect(cell, "metal1", side * 4.845, dgate[1], dgate[2] if left else dgate[0], dgate[3])
-        riser(cell, side * 4.7, resetd.gate_y("bottom"), TRACKS["clk"])
-        tap("clk", side * 4.7)
+        rect(cell, "metal1", side * 5.445, dgate[1], dgate[2] if left else dgate[0], dgate[3])
+        riser(cell, side * 5.3, resetd.gate_y("bottom"), TRACKS["clk"])
+        tap("clk", side * 5.3)
 
         # latch node up to the SR latch
-        vwire(cell, "metal2", side * 5.4, TRACKS[near], TRACKS[near + "_sr"])
-        via(cell, side * 5.4, TRACKS[near], "metal2", "metal3")
-        via(cell, side * 5.4, TRACKS[near + "_sr"], "metal2", "metal3")
-        tap(near, side * 5.4)
-        tap(near + "_sr", side * 5.4)
+        vwire(cell, "metal2", side * 6.0, TRACKS[near], TRACKS[near + "_sr"])
+        via(cell, side * 6.0, TRACKS[near], "metal2", "metal3")
+        via(cell, side * 6.0, TRACKS[near + "_sr"], "metal2", "metal3")
+        tap(near, side * 6.0)
+        tap(near + "_sr", side * 6.0)
 
     # SR LATCH
     # The above half on the left and the below half on the right, mirror images again.
@@ -335,12 +350,12 @@ def comparator(kit):
         tap(other, x)
 
     # SUPPLIES
-    vdd = rect(cell, "metal1", -6.6, Y_PMOS + 1.7, 6.6, Y_PMOS + 1.96)
-    for x in (-6.2, 5.2):
+    vdd = rect(cell, "metal1", -7.2, Y_PMOS + 1.7, 7.2, Y_PMOS + 1.96)
+    for x in (-7.0, 6.0):
         well_tie(cell, kit, x, (vdd[1] + vdd[3]) / 2 - 0.39)
-    rect(cell, "nwell", -6.8, Y_PMOS - 0.35, 6.8, Y_SR_PMOS + 1.31)
+    rect(cell, "nwell", -7.4, Y_PMOS - 0.35, 7.4, Y_SR_PMOS + 1.31)
     # one pSD over the whole pmos row closes the gaps under 0.31 between the PCells' own
-    rect(cell, "psd", -4.45, Y_PMOS - 0.3, 4.45, Y_PMOS + 1.8)
+    rect(cell, "psd", -5.3, Y_PMOS - 0.3, 5.3, Y_PMOS + 1.8)
     top_rail = rect(cell, "metal1", -EDGE - 0.2, Y_SR_NMOS + 0.7, EDGE + 0.2, Y_SR_NMOS + 0.96)
     for x in (-9, -3, 3, 9):
         tie = substrate_tie(cell, kit, x - 0.39, top_rail[3] + 0.3)
