@@ -1,0 +1,74 @@
+Layout failures
+===============
+
+Comparator offset from unequal pair-drain wiring
+------------------------------------------------
+The first comparator that passed DRC and LVS had -27.7 mV of offset at tt with no
+mismatch (comparator_offset, extracted), against -2.0 mV for the schematic, and the
+stage_settle case at +0.120 V came out as D = +1. Removing groups of extracted
+capacitors in copies of the run showed that the pair drains caused it. The inner fingers
+of the input row drain to drainl and the outer ones to drainr, so drainr had the longer
+track, which also ran 0.6 um above the refp track (1.4 fF to refp against 0.48 fF from
+drainl to refn). The lighter drainl discharged first and the left branch won early.
+
+We moved the drain tracks 1 um clear of the gate tracks, ordered the gate tracks so that
+the risers beside each drain riser add up to the same length on both branches, and let
+the two drain nets swap tracks at the centre line (one crosses on M4, the other on M2),
+so each has the mirror image of the other's neighbours. The offset at tt is now -2.7 mV
+with no mismatch.
+
+Comparator decision slowed by single-finger input devices
+---------------------------------------------------------
+The input pairs were first drawn as eight separate one-finger devices, which doubles the
+drain junction of the schematic's shared-drain pairs, and the clock track lay next to
+the latchr track only (1.26 fF against 0.57 fF to latchl). The decision at 10 mV took
+0.840 ns at slow against 0.8 ns. One eight-finger device with shared drains, and the
+clock track midway between the latch tracks at 1 um from each, brought it to 0.787 ns, and balancing the pair drains (above) to 0.784 ns.
+
+Capacitor ratio error from short buses
+--------------------------------------
+The first array ran each top-plate bus only from the first to the last stub of its side.
+The outer units then had half the bus length beside their bottom plate, and one n unit's
+bottom-plate tab did not cross the topn bus while the other three did. The Cs/Cf error
+was 0.16 to 0.20 % over the corners against 0.15 %. Both buses now span the whole row,
+and the error is 0.032 to 0.039 %.
+
+TopMetal1 notch between bus and top plates
+------------------------------------------
+A top-plate bus 0.6 um from the MIM edge lies 0.9 um from the top plates, which sit 0.3 um
+inside the MIM, and the bus, stubs and plates form one polygon. DRC flagged TM1.b (1.64 um
+space or notch). The buses now keep 1.34 um from the MIM edge, on both sides of the bus.
+
+Off-grid halves of a unit
+-------------------------
+Centring 0.42 um TopVia1 and 1.64 um TopMetal1 stubs on half of an 8.165 um unit put the
+centre off the 5 nm grid, and snapping each edge gave 0.415 um vias and 1.635 um stubs
+(TV1.a, TM1.a). Centres are now taken on the grid first.
+
+Via pads below minimum area
+---------------------------
+A lone via stack left 0.29 um square pads on M4, under the 0.144 um2 of M4.d. Stretching
+every pad then pushed the M3 end pads into the next bottom-plate track (M3.b), so only the
+inner pads of a stack are stretched now.
+
+pSD gaps between PCells
+-----------------------
+Each pmos PCell draws its own pSD, 0.18 um beyond its active area. Devices placed 0.45 um
+apart left pSD gaps under the 0.31 um of pSD.b, and the latch pmos row and the SR-latch
+pmos row were 0.2 um apart in pSD. One pSD rectangle now covers the latch pmos row, and
+the SR-latch row sits 0.4 um higher.
+
+Drawn cell judged on the schematic
+----------------------------------
+``tgate_ron`` held both the MDAC switch and the S/H switch. Since the S/H switch is not
+drawn, signoff judged the MDAC switch's row on the schematic. The bench was split into
+``tgate_ron`` and ``tgate_sh_ron``. ``comparator_speed`` has the same trap with its
+decision register, which stays, because the bench must load the comparator with its next
+stage, so that row is listed in ``signoff/pending`` until the register is drawn.
+
+PCell library outside KLayout
+-----------------------------
+The kit's PCell library imports psutil to read the process chain, and without it fails
+with an AttributeError on pya.Logger, which the klayout module lacks. psutil is in
+``requirements.txt``. The library also writes preprocessed modules into the temporary
+folder, so the script points that at its own build folder.
