@@ -37,11 +37,13 @@ Findings on the plan
    * - R2
      - Tracking distortion of the input switch is outside the model.
      - serious
-     - Input switch widened to 48u/64u; the model is to take a tracking term from the
-       switch sweep at its corner.
-     - ``tgate_ron`` at slow (row sh_switch_spread); model_sndr at slow
-     - Spread 331 ohm against 220 ohm: not met, listed in signoff/pending. The model is
-       not built yet, so the tracking term is not covered.
+     - Input switch widened to 48u/64u, with its pmos in a well of its own tied to the
+       input, which removes the body effect; the model is to take a tracking term from
+       the switch sweep at its corner.
+     - ``tgate_sh_ron`` at slow (row sh_switch_spread); model_sndr at slow
+     - Spread 192 ohm against 220 ohm (331 ohm with the well on vdd, failure note
+       "Sample-and-hold input switch"). The model is not built yet, so the tracking term
+       is not covered.
    * - R3
      - A dual-pair StrongARM in weak inversion compresses the threshold pair.
      - serious

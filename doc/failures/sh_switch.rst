@@ -4,7 +4,7 @@ Sample-and-hold input switch
 On-resistance spread over the input range
 -----------------------------------------
 The input switch must vary by no more than 220 ohm over 0.30 to 0.80 V at ss, 1.08 V and
--40 C (row sh_switch_spread, ``tgate_ron`` at slow), because the tracking lag that the held
+-40 C (row sh_switch_spread, ``tgate_sh_ron`` at slow), because the tracking lag that the held
 sample freezes follows Ron(v). The first cut was a 48u/64u transmission gate at L = 0.3u
 with the pmos well on vdd, which gave 331 ohm. Ron peaks at 0.65 V (372 ohm), where the
 nmos is nearly off and the pmos carries the sample with 0.43 V of source-to-well bias.
