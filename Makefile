@@ -1,9 +1,13 @@
 CONFIG := signoff/dunpac.toml
 PYTHON ?= python3
 DRAWN := nswitch tgate mdac_caps comparator
-CONFIGS := $(CONFIG) $(DRAWN:%=signoff/%.toml)
+# every configuration in signoff/, the drawn cells first and the whole macro last
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
+BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step \
+	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
-.PHONY: all convert test unit pending layout pictures signoff clean
+.PHONY: all convert test unit pending layout pictures signoff crossings clean
 
 all: unit
 
@@ -35,6 +39,20 @@ pictures: layout
 # every configuration is run even after a failure, so CI reports them all
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# each block's shortest bench once at the crossings of the ranges, and the stage and
+# wake benches at both ends of the clock's duty cycle; outside CI, results in build/crossings
+crossings: layout
+	mkdir -p build/crossings
+	for bench in $(BLOCK_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --samples 0 \
+	        > build/crossings/$$bench.txt 2>&1 || exit 1; \
+	done
+	signoff sim benches/crossings.toml stage_settle --corner slow --at duty=0.45,0.55 -j 2 \
+	    > build/crossings/stage_settle_duty.txt 2>&1
+	signoff sim benches/crossings.toml wake --corner slow --at duty=0.45,0.55 -j 2 \
+	    > build/crossings/wake_duty.txt 2>&1
+	grep -h "^row" build/crossings/*.txt
 
 clean:
 	rm -rf build
