@@ -28,10 +28,3 @@ vclock clocksource 0 pulse(0 {clocked*vdd} 10n 200p 200p {width} 40n)
 rclock clocksource clk 50
 
 xcomparator inp inn refp refn clk above below vddcomp 0 comparator
-
-* LOAD
-* The decision register loads both outputs. dl stays low, so its master gates are
-* open, as they are while the comparator decides. pdb starts low to clear the slaves.
-vpdb pdb 0 pwl(0 0 1n 0 1.2n {vdd})
-xregister above below 0 pdb dacp dacpb dacz daczb dacn dacnb bpos bneg vdd 0 stage_decoder
-

@@ -1,6 +1,7 @@
 Comparator decision time and supply current at +Vr/4
 .option reltol=1e-4 method=gear
 .include $ROOT/benches/comparator_fixture.inc
+.include $ROOT/benches/comparator_register.inc
 
 .save v(vdd) v(clk) v(above) v(below) i(vcomparator) i(vclock)
 

@@ -132,16 +132,18 @@ the extraction adds. Row figures are from the extracted layout.
      - 34.5
      - clean
      - 21 devices, 9 ports
-     - decision at 10 mV, at most 0.8 ns (comparator_speed)
-     - 0.523 ns
-     - 0.784 ns
-     - 0.417 ns
+     - trip point with no mismatch, within 10 mV (comparator_balance)
+     - -2.72 mV
+     - -3.02 mV
+     - -2.84 mV
 
 The extracted Cs is 205.4 fF on the p side and 206.2 fF on the n side at tt (mdac_ratio);
-the n side carries the tab crossings under its bus. The comparator_speed row is judged
-with the schematic decision register, which is not drawn, so it stands in
-``signoff/pending``. Against the schematic comparator (0.429, 0.653 and 0.342 ns) the
-drawn one is 20 to 22 % slower, and its clk input charge at tt grows from 12.0 fF to
+the n side carries the tab crossings under its bus. The comparator's own row loads it with one kit
+inverter on each output in place of its decision register, which is not drawn, so that
+the bench holds drawn cells only. In the converter's configuration the comparator_speed
+row keeps the real register (schematic) and gives 0.523, 0.784 and 0.417 ns at tt, slow
+and fast. Against the schematic comparator (0.429, 0.653 and 0.342 ns) the drawn one is
+20 to 22 % slower, and its clk input charge at tt grows from 12.0 fF to
 18.7 fF, most of it the clock track from the column at the cell's left edge.
 
 The comparator's trip point at tt with no mismatch is -2.7 mV from the threshold,
