@@ -3,22 +3,25 @@
 .include $ROOT/benches/first_mdac.inc
 
 * CLOCKS
-* Every line starts in the amplify phase and its dc value is that level, so the
-* operating point of the transient and of the AC runs is the amplify phase.
+* Every line starts in the amplify phase, with the wake window open until 60 ns, and its
+* dc value is that level. The transient then starts from an operating point with a DC
+* path on every node, and the AC runs take the amplify phase with the window closed.
 vphi1 phi1raw 0 dc {vdd} pulse({vdd} 0 19.4n 0.2n 0.2n 20.7n 40n)
 vphi1b phi1braw 0 dc 0 pulse(0 {vdd} 19.4n 0.2n 0.2n 20.7n 40n)
 vphi1e phi1eraw 0 dc {vdd} pulse({vdd} 0 19.0n 0.2n 0.2n 21.1n 40n)
 vphi2 phi2raw 0 dc 0 pulse(0 {vdd} 20.3n 0.2n 0.2n 18.9n 40n)
 vphi2b phi2braw 0 dc {vdd} pulse({vdd} 0 20.3n 0.2n 0.2n 18.9n 40n)
 vphi2e phi2eraw 0 dc 0 pulse(0 {vdd} 20.3n 0.2n 0.2n 18.5n 40n)
-vwake wakeraw 0 dc 0 pwl(0 0 1n 0 1.2n {vdd} 60n {vdd} 60.2n 0)
-vwakeb wakebraw 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 1.2n 0 60n 0 60.2n {vdd})
+vwake wakeraw 0 dc {vdd} pwl(0 {vdd} 60n {vdd} 60.2n 0)
+vwakeb wakebraw 0 dc 0 pwl(0 0 60n 0 60.2n {vdd})
 vpd pdraw 0 0
 vpdb pdbraw 0 {vdd}
 
-* ZERO INPUT, D = 0
-vinp inpsource 0 0.55
-vinn innsource 0 0.55
+* INPUT, D = 0
+* residue is the differential output that the amplify phase settles to
+.param residue=0
+vinp inpsource 0 {0.55 + residue/4}
+vinn innsource 0 {0.55 - residue/4}
 vdacp dacp vcm 0
 vdacn dacn vcm 0
 
@@ -26,25 +29,30 @@ vdacn dacn vcm 0
 * The summing nodes and the CMFB control node have no DC path in the amplify phase.
 * Inductors, not resistors, because the leakage of the open switches on these
 * nodes would move them through any resistor large enough to stay out of the loop.
-* Each summing node sits at vcmi plus half the differential output, which closes
-* the differential loop at DC whatever the offset and leaves the common mode at vcmi.
+* Each summing node sits at vcmi plus half the output's departure from the value that
+* the transient settled to, which closes the differential loop at DC whatever the offset,
+* holds the output where the switched circuit put it and leaves the common mode at vcmi.
 * The series resistors keep the paths open in the transient and are shorted for AC.
 * The control node is then set to the value that the switched transient reached.
 * The inductors are 1 uH in the transient and 1e12 H only in the AC runs: a 1e12 H
 * inductor carrying the node shunt's picoamperes puts L/dt = 1e25 ohm into the matrix
 * at the first time step, which stopped the transient (timestep too small at vcm).
-bsumdcp sumsourcep 0 v = v(vcmi) + (v(outp) - v(outn))/2
+bsumdcp sumsourcep 0 v = v(vcmi) + (v(outp) - v(outn) - v(outset))/2
 lsumdcp sumsourcep sumdcp 1u
 rsumdcp sumdcp sump 1e15
-bsumdcn sumsourcen 0 v = v(vcmi) - (v(outp) - v(outn))/2
+bsumdcn sumsourcen 0 v = v(vcmi) - (v(outp) - v(outn) - v(outset))/2
 lsumdcn sumsourcen sumdcn 1u
 rsumdcn sumdcn sumn 1e15
+voutset outset 0 0
 lctrldc xdut.ctrl ctrldc 1u
 rctrldc ctrldc ctrlset 1e15
 vctrlset ctrlset 0 0.6
 
 .control
 set num_threads=1
+* Take no transient fallback for any operating point: a point that Newton, gmin or source
+* stepping cannot reach stops the run instead of being read unsettled.
+optran 1 1 1 0 1u 0
 
 * SWITCHED OPERATING POINT
 save v(xdut.ctrl) v(outp) v(outn) i(vmeasure)
@@ -56,13 +64,23 @@ meas tran idd_average avg i(vmeasure) from=259.5n to=299.5n > /dev/null
 let idd_ua = 1e6*idd_average
 let output_cm = (outp_settled + outn_settled)/2
 echo "output common mode at the end of the amplify phase: $&output_cm V"
+let out_settled = outp_settled - outn_settled
 alter vctrlset dc = $&ctrl_settled
+alter voutset dc = $&out_settled
+alter vwake dc = 0
+let supply = @vsupply[dc]
+alter vwakeb dc = $&supply
 alter rsumdcp = 1
 alter rsumdcn = 1
 alter rctrldc = 1
 alter lsumdcp = 1e12
 alter lsumdcn = 1e12
 alter lctrldc = 1e12
+
+* OPERATING POINT AGAINST THE TRANSIENT
+op
+let op_shift = abs(v(outp) - v(outn) - tran1.out_settled)
+let op_cm_shift = abs((v(outp) + v(outn))/2 - (tran1.outp_settled + tran1.outn_settled)/2)
 
 * DIFFERENTIAL LOOP, TIAN'S METHOD AT THE OTA INPUTS
 delete all
@@ -91,6 +109,8 @@ alter @iprobeoutn[acmag] = 0.5
 ac dec 20 10 10g
 
 * FIGURES
+* Each margin is the angle of -T at crossover, wrapped into (-180, 180], so an unwrapped
+* phase that has drifted by 360 deg over the sweep cannot pass as a margin above 180 deg.
 let gain = (ac1.v(outp) - ac1.v(outn))/(ac1.v(gatep) - ac1.v(gaten))
 let vx1 = ac1.v(sump)
 let vy1 = ac1.v(gaten)
@@ -118,9 +138,14 @@ meas ac cm_crossover when cmloop_db=0 fall=1 > /dev/null
 meas ac cmloop_phase_at find cmloop_phase at=cm_crossover > /dev/null
 let dc_gain_db = gain_db[0]
 let ugbw_mhz = ugbw/1e6
-let phase_margin_deg = 180 + loop_phase_at
-let cm_phase_margin_deg = 180 + cmloop_phase_at
+let unwrapped_margin_deg = 180 + loop_phase_at
+let phase_margin_deg = unwrapped_margin_deg - 360*ceil((unwrapped_margin_deg - 180)/360)
+let cm_unwrapped_margin = 180 + cmloop_phase_at
+let cm_phase_margin_deg = cm_unwrapped_margin - 360*ceil((cm_unwrapped_margin - 180)/360)
 let idd_ua = tran1.idd_ua
-print dc_gain_db phase_margin_deg cm_phase_margin_deg ugbw_mhz idd_ua
+let residue_v = tran1.out_settled
+let op_shift_mv = 1e3*op1.op_shift
+let op_cm_shift_mv = 1e3*op1.op_cm_shift
+print dc_gain_db phase_margin_deg unwrapped_margin_deg cm_phase_margin_deg ugbw_mhz idd_ua residue_v op_shift_mv op_cm_shift_mv
 .endc
 .end
