@@ -9,7 +9,7 @@ import numpy as np
 from .records import RecordError, falling_edges, read_record, value_at
 
 READ_BEFORE_END = 1e-9  # each staircase hold is read this long before its phase falls
-INPUT_BEFORE_HOLD = 1e-9  # the input is read this long before the hold starts
+INPUT_BEFORE_HOLD = 5e-9  # the input is read this long before the hold starts, clear of the sampling edge
 SETTLE_TIME = 16e-9  # settling reading after the start of the long hold
 LONG_HOLD = 150e-9  # the last hold must run at least this long to give a final value
 

@@ -103,8 +103,11 @@ def synthetic(levels, departures, step_early, step_final, period=40e-9, first=10
         window = (time >= start) & (time < stop)
         ph2[window] = SUPPLY
         before = (time >= sample) & (time < start)
+        # the sampling edge kicks the input pin just before the hold starts
+        kick = (time >= start - 2e-9) & (time < start)
         if index < count:
             stage_input[before | window] = levels[index]
+            stage_input[kick] += 5e-3
             held[window] = levels[index] + departures[index]
         else:
             stage_input[before | window] = step_final
