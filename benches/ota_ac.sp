@@ -109,6 +109,9 @@ alter @iprobeoutn[acmag] = 0.5
 ac dec 20 10 10g
 
 * FIGURES
+* The crossover is the last fall through 0 dB. At 85 C the leakage of the open switches
+* on the summing nodes undoes the capacitive feedback below a few kilohertz, so the loop
+* gain starts near 0 dB and the first fall can lie at tens of hertz.
 * Each margin is the angle of -T at crossover, wrapped into (-180, 180], so an unwrapped
 * phase that has drifted by 360 deg over the sweep cannot pass as a margin above 180 deg.
 let gain = (ac1.v(outp) - ac1.v(outn))/(ac1.v(gatep) - ac1.v(gaten))
@@ -132,12 +135,13 @@ let loop_phase = 180/pi*cph(loop)
 let cmloop_db = db(cmloop)
 let cmloop_phase = 180/pi*cph(cmloop)
 meas ac ugbw when gain_db=0 fall=1 > /dev/null
-meas ac crossover when loop_db=0 fall=1 > /dev/null
+meas ac crossover when loop_db=0 fall=last > /dev/null
 meas ac loop_phase_at find loop_phase at=crossover > /dev/null
-meas ac cm_crossover when cmloop_db=0 fall=1 > /dev/null
+meas ac cm_crossover when cmloop_db=0 fall=last > /dev/null
 meas ac cmloop_phase_at find cmloop_phase at=cm_crossover > /dev/null
 let dc_gain_db = gain_db[0]
 let ugbw_mhz = ugbw/1e6
+let crossover_mhz = crossover/1e6
 let unwrapped_margin_deg = 180 + loop_phase_at
 let phase_margin_deg = unwrapped_margin_deg - 360*ceil((unwrapped_margin_deg - 180)/360)
 let cm_unwrapped_margin = 180 + cmloop_phase_at
@@ -146,6 +150,6 @@ let idd_ua = tran1.idd_ua
 let residue_v = tran1.out_settled
 let op_shift_mv = 1e3*op1.op_shift
 let op_cm_shift_mv = 1e3*op1.op_cm_shift
-print dc_gain_db phase_margin_deg unwrapped_margin_deg cm_phase_margin_deg ugbw_mhz idd_ua residue_v op_shift_mv op_cm_shift_mv
+print dc_gain_db phase_margin_deg unwrapped_margin_deg crossover_mhz cm_phase_margin_deg ugbw_mhz idd_ua residue_v op_shift_mv op_cm_shift_mv
 .endc
 .end

@@ -157,6 +157,9 @@ alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
 
 * FIGURES
+* The crossover is the last fall through 0 dB. At 85 C the leakage of the open switches
+* on the summing nodes undoes the capacitive feedback below a few kilohertz, so the loop
+* gain starts near 0 dB and the first fall can lie at tens of hertz.
 * The margin is the angle of -T at crossover, wrapped into (-180, 180], so an unwrapped
 * phase that has drifted by 360 deg over the sweep cannot pass as a margin above 180 deg.
 let gain = (ac1.v(outp) - ac1.v(outn))/(ac1.v(gatep) - ac1.v(gaten))
@@ -171,7 +174,7 @@ let zsource = -v2*(1 - forward)/i2
 let loop = -forward*zload/(zsource + zload)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
-meas ac crossover when loop_db=0 fall=1 > /dev/null
+meas ac crossover when loop_db=0 fall=last > /dev/null
 meas ac loop_phase_at find loop_phase at=crossover > /dev/null
 let unwrapped_margin = 180 + loop_phase_at
 let phase_margin_deg = unwrapped_margin - 360*ceil((unwrapped_margin - 180)/360)
