@@ -31,24 +31,29 @@ xdrivep cascp firstp vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p
 xdriven cascn firstn vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
 xcascp outp cascbias cascp vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
 xcascn outn cascbias cascn vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
-* 60u/1u current sources driven by the CMFB; long for output resistance
+* 60u/1u current sources driven by the CMFB; long for output resistance. Twice as wide
+* they would stay saturated at +0.185 V a side on 1.08 V at ff, 85 C, but the CMFB control
+* node then carries twice the gate and the common mode converges too slowly.
 xsourcep outp ctrl vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=13.650p ad=11.400p ps=78.64u pd=63.04u
 xsourcen outn ctrl vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=13.650p ad=11.400p ps=78.64u pd=63.04u
 
 * COMPENSATION
-* 265 fF sets the unity-gain frequency near 300 MHz with 640 uS of input gm.
+* 384 fF sets the unity-gain frequency near 270 MHz with 640 uS of input gm. It is sized
+* for the sample-and-hold, whose feedback factor near 0.86 crosses over at about twice
+* the MDAC's frequency; 265 fF left it 53 deg of margin at the fast corner.
 * About 1.6 kOhm puts the zero in the left half-plane, which adds phase margin.
 xzerop outp millerp vss rppd w=2u l=12u
 xzeron outn millern vss rppd w=2u l=12u
-xmillerp millerp firstp cap_cmim w=13.3u l=13.3u
-xmillern millern firstn cap_cmim w=13.3u l=13.3u
+xmillerp millerp firstp cap_cmim w=16u l=16u
+xmillern millern firstn cap_cmim w=16u l=16u
 
 * CASCODE BIAS
-* diode at the cascode current density plus 10 uA across 18 kOhm, so the drivers and
-* the first-stage loads keep about 0.18 V across them
+* diode at the cascode current density plus 10 uA across 15 kOhm, so the drivers and
+* the first-stage loads keep about 0.15 V across them; at 18 kOhm the output cascodes
+* of the low side fell into triode at a residue of 0.37 V on the fast corner
 xbiassource cascbias vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
 xbiasdiode cascbias cascbias biasfoot vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
-xbiasfoot biasfoot vss vss rppd w=0.5u l=35u
+xbiasfoot biasfoot vss vss rppd w=0.5u l=29u
 
 * CMFB REFERENCE
 * one eighth of a second-stage half, so its PMOS gate is the control voltage that

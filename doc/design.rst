@@ -64,7 +64,7 @@ Blocks
      - Content
    * - ota
      - two-stage Miller OTA, PMOS input pair (40u/0.3u) on 76 uA, cascoded NMOS second
-       stage at 275 uA a side, 265 fF Miller capacitors with 1.6 kOhm nulling resistors.
+       stage at 275 uA a side, 384 fF Miller capacitors with 1.6 kOhm nulling resistors.
        First-stage common mode by 150 kOhm rppd resistors to the load gates. The
        switched-capacitor CMFB acts on the second-stage PMOS sources and is referred to a
        one-eighth replica of a second-stage half. In the idle phase the outputs are tied
@@ -173,3 +173,11 @@ power-down does not converge, because many nodes have only capacitors and open s
 on them. The whole-converter benches start from zero with power-down asserted
 (``uic``) and release it after 50 ns (200 ns in the wake benches), which avoids an
 operating point that took minutes.
+
+The loop-gain benches (``ota_ac``, ``sah_ac``) first run the switched circuit in its
+amplify or hold phase, starting inside the wake window, where every node has a DC path.
+The AC runs then take their operating point from DC paths that hold the summing nodes,
+the output and the CMFB control node where the transient left them. ngspice's transient
+fallback for the operating point (``optran``) is turned off in these benches and in
+``ota_step``, so a point that Newton, gmin or source stepping cannot reach stops the run.
+Each margin is the angle of -T at the last 0 dB crossing, wrapped into (-180, 180] deg.
