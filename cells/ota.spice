@@ -49,8 +49,8 @@ xmillern millern firstn cap_cmim w=16u l=16u
 
 * CASCODE BIAS
 * diode at the cascode current density plus 10 uA across 15 kOhm, so the drivers and
-* the first-stage loads keep about 0.15 V across them; at 18 kOhm the output cascodes
-* of the low side fell into triode at a residue of 0.37 V on the fast corner
+* the first-stage loads keep about 0.15 V across them. At 18 kOhm the low-side output
+* cascode had 0.13 V against 0.20 V of saturation at a residue of 0.37 V on the fast corner.
 xbiassource cascbias vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
 xbiasdiode cascbias cascbias biasfoot vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
 xbiasfoot biasfoot vss vss rppd w=0.5u l=29u

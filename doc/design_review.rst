@@ -49,7 +49,7 @@ Findings on the plan
        with the real tail voltage.
      - ``comparator_speed`` at every corner (row comparator_decision);
        ``comparator_offset`` with 40 samples at tt
-     - 0.653 ns at 10 mV and 0.853 ns at 1 mV at slow; offset 27.2 mV (|mean| + 3 sigma).
+     - 0.653 ns at 10 mV and 0.853 ns at 1 mV at slow; offset 27.2 mV (\|mean\| + 3 sigma).
    * - R4
      - The DAC and the correction logic can use different decisions, and a stale
        decision can reach the DAC.
@@ -204,6 +204,72 @@ multiplier with a kick and a ready flag. The reviewer found these faults in them
        now closes while phase 1 is high, so no line glitches at its end.
      - ``wake`` (first_code_ns)
      - The first code after the window is good at tt, slow and fast.
+
+Review of the first circuits
+----------------------------
+
+A second reading of the OTA benches against the OTA's real use found that they were
+kinder than that use in four ways. The results below are from the schematic, from
+``signoff sim signoff/dunpac.toml BENCH --corner tt,slow,fast`` of each bench named
+(with ``--at`` where a row says so), run on the circuit of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - D1
+     - ``ota_ac`` read the gain at zero output only. With the output at +0.5 V the fast
+       corner gave 56.6 dB, the low-side NMOS cascode in triode (88 mV across it). The
+       review's figure at ff, 85 C, 1.08 V was 51.8 dB.
+     - serious
+     - Cascode foot 15 kOhm in place of 18 kOhm, so the drivers and loads keep about
+       0.15 V and the cascodes the rest. The bench holds the output at any residue.
+     - ``ota_ac`` at residues of -0.37 and +0.37 V (row ota_swing_gain), also at
+       ``--corner fast --at vdd=1.08`` and ``--corner slow --at temp=85``;
+       ``sah_hold`` at nine inputs over +-0.5 V (row sah_linearity)
+     - 66.84, 67.42 and 62.32 dB at tt, slow and fast (limit 60). At ss, 85 C, 1.08 V
+       61.42 dB. At ff, 85 C, 1.08 V 58.75 dB, not met: the PMOS sources leave
+       saturation on the high side, and doubling them slowed the CMFB (failure note
+       "Gain fell at the residue extremes"). Held output within 0.024, 0.034 and
+       0.096 mV of its line (limit 1 mV).
+   * - D2
+     - The sample-and-hold loop (feedback factor near 0.86) was never shown stable or
+       settled; it had 53.0 deg at fast with 265 fF Miller capacitors.
+     - serious
+     - Miller capacitors 384 fF, which serve both loops; the nulling resistor alone
+       could not reach 60 deg.
+     - ``sah_ac`` (row sah_phase_margin); ``sah_hold``, full-scale step read at 16 ns
+       against the end of a 200 ns hold (row sah_settling, slow and fast)
+     - 73.0, 74.4 and 68.5 deg at tt, slow and fast (limit 60). Step error 0.0017 % at
+       slow and 0.0008 % at fast (limit 0.2 %). The MDAC keeps 86.5, 86.6 and 85.2 deg;
+       its settling error is 0.0090, 0.1055 and 0.0000 % in ``stage_settle``.
+   * - D4
+     - The margin was 180 deg plus the unwrapped phase, so a biased output printed
+       432 deg at fast and passed.
+     - serious
+     - Every loop-gain bench takes the angle of -T at the last 0 dB crossing, wrapped
+       into (-180, 180].
+     - ``ota_ac`` at residues of -0.5 and +0.5 V (row ota_swing_phase_margin, at most
+       180 deg), which prints the unwrapped value beside the margin
+     - At +0.5 V on the fast corner the unwrapped value is 445.1 deg and the margin
+       85.1 deg. The margins at +-0.5 V lie between 85.1 and 87.5 deg.
+   * - D8
+     - The switched transient of ``ota_ac`` found its operating point only by ngspice's
+       transient fallback at the slow corner, as did ``ota_step`` at tt and slow.
+     - serious
+     - The transient starts inside the wake window, where every node has a DC path; the
+       AC runs take DC paths set from the transient; ``optran 1 1 1 0 1u 0`` turns the
+       fallback off, so an unreachable point stops the run.
+     - ``ota_ac``, ``sah_ac`` and ``ota_step`` at every corner, logs read for
+       "Transient op"
+     - No run takes the fallback. The AC operating point holds the differential output
+       of the transient within 0.33 mV at tt, slow and fast.
 
 Not yet covered: the extracted rows (no layout yet), the model rows, the logic and its
 flow, and the planted faults. They stand in signoff/pending.

@@ -49,3 +49,60 @@ Measure results counted as figures
 ----------------------------------
 Every measure prints "name = value", which signoff reads as a figure. Helper measures are sent
 to /dev/null, so each deck prints only its own figures. A failed measure still reports its error.
+
+Gain fell at the residue extremes
+---------------------------------
+``ota_ac`` measured the gain with the output at zero only. With the output held at a
+residue of +0.5 V it gave 56.6 dB at the fast corner. The low output sat at 0.31 V, and
+the second-stage NMOS cascode of that side had 88 mV across it against a saturation
+voltage of 0.21 V, because the cascode bias gave the driver 0.22 V at that corner.
+The first-stage load cascodes were in triode too (0.11 V against 0.19 V). The foot
+resistor of the cascode bias went from 18 to 15 kOhm, so the drivers and the loads keep
+about 0.15 V and the cascodes get the rest. A wider output cascode alone made it worse
+(62.0 against 62.4 dB at -0.37 V), because it lowers the cascode's gate-source voltage
+and hands the room to the driver. Doubling the PMOS current sources kept the high side
+saturated at 1.08 V, but the CMFB control node then carried twice the gate and the
+output common mode fell to 0.28 V in ``ota_step`` at the slow corner (error 2.1 % at
+16 ns with the other changes in place), so they stay at 60u/1u. Figures are in the design review, case D1.
+
+Sample-and-hold loop short of margin
+------------------------------------
+With both capacitors flipped around it the OTA sees a feedback factor near 0.86, so the
+sample-and-hold loop crosses over at about twice the MDAC's frequency. ``sah_ac`` gave
+53.0 deg at the fast corner with 265 fF and 1.6 kOhm. The nulling resistor cannot mend
+it: 1.0, 1.6, 2.1 and 2.6 kOhm gave 49.4, 53.0, 52.9 and 48.5 deg, because a larger
+resistor raises the crossover as much as it moves the zero. The Miller capacitors went
+to 384 fF, which serves both loops (68.5 deg for the sample-and-hold, 85.2 deg for the
+MDAC at fast) and costs the MDAC 10 to 20 % of its unity-gain frequency (273.7 MHz at tt).
+
+Margin read a turn away
+-----------------------
+The margin was 180 deg plus the unwrapped phase (``cph``) at crossover. With the output
+held at +-0.37 or +-0.5 V the unwrapped phase starts a turn away at 10 Hz, and the bench
+printed 432 deg at +0.5 V on the fast corner. Every loop-gain bench now takes the angle
+of -T at crossover wrapped into (-180, 180], and prints the unwrapped value beside it
+(``unwrapped_margin_deg``).
+
+Crossover found at tens of hertz
+--------------------------------
+At ff, 85 C, 1.08 V and +0.37 V the margin read -173 deg. The leakage of the open
+summing-node switches at 85 C undoes the capacitive feedback below a few kilohertz, so
+the loop gain starts near 0 dB, and the first fall through 0 dB lay at 38 Hz. The
+crossover is now the last fall (``fall=last``), which gave 86.1 deg at 110 MHz there.
+
+Operating point by the transient fallback
+-----------------------------------------
+At the slow corner the switched transient of ``ota_ac`` found its operating point only
+by ngspice's transient fallback (dynamic and true gmin stepping and source stepping all
+failed), because the summing nodes and the CMFB control node float in the amplify phase.
+``ota_step`` took the same fallback at tt and slow. Both benches now start inside the
+wake window, where the switches tie every such node, and turn the fallback off
+(``optran 1 1 1 0 1u 0``), so an unreachable point stops the run. The logs of every
+corner show gmin stepping completing and no transient operating point.
+
+Input of the hold bench read at the sampling edge
+-------------------------------------------------
+The first ``sah_hold`` post script read the input 1 ns before the hold phase, where
+the opening input switch kicks the input pin through its 50 ohm. The inputs came out up
+to 5 mV off their levels at tt and slow, and the departures from the straight line read
+1.6 and 3.3 mV. Reading the input 5 ns before the hold gave 0.024 and 0.034 mV.
