@@ -210,10 +210,11 @@ multiplier with a kick and a ready flag. The reviewer found these faults in them
 Review of the first circuits
 ----------------------------
 
-A second reading of the OTA benches against the OTA's real use found that they were
-kinder than that use in four ways. The results below are from the schematic, from
-``signoff sim signoff/dunpac.toml BENCH --corner tt,slow,fast`` of each bench named
-(with ``--at`` where a row says so), run on the circuit of this change.
+A reading of the first circuits and their benches against the macro's real use found
+eight cases in which a bench passed where the circuit or the measurement failed. The
+results below are from the schematic unless a row says extracted, from ``signoff sim
+signoff/dunpac.toml BENCH --corner tt,slow,fast`` of each bench named (with ``--at`` where
+a row says so), run on the circuit of this change.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +252,18 @@ kinder than that use in four ways. The results below are from the schematic, fro
      - 73.0, 74.4 and 68.5 deg at tt, slow and fast (limit 60). Step error 0.0017 % at
        slow and 0.0008 % at fast (limit 0.2 %). The MDAC keeps 86.5, 86.6 and 85.2 deg;
        its settling error is 0.0090, 0.1055 and 0.0000 % in ``stage_settle``.
+   * - D3
+     - ``stage_settle`` took the final residue from three readings at 14, 15 and 16 ns
+       and called it settled when they moved less than 20 uV/ns. A 0.24 V residue with
+       a 0.8 mV tail of 60 ns is 0.255 % from final at 16 ns, and the script printed
+       0.0000 %.
+     - serious
+     - Two full-scale steps (+0.49 V after -0.49 V and back) get an amplify phase held
+       for 200 ns, and the error is the reading at 16 ns against the residue 5 ns before
+       that phase ends. The 60 ns tail is a case of the script's tests.
+     - ``stage_settle`` (row stage_settling); tests/test_settle.py
+     - 0.0090, 0.1055 and 0.0000 % at tt, slow and fast with the OTA of D2 (limit 0.2 %).
+       The test case reads 0.243 %, as its own 200 ns hold allows.
    * - D4
      - The margin was 180 deg plus the unwrapped phase, so a biased output printed
        432 deg at fast and passed.
@@ -261,6 +274,34 @@ kinder than that use in four ways. The results below are from the schematic, fro
        180 deg), which prints the unwrapped value beside the margin
      - At +0.5 V on the fast corner the unwrapped value is 445.1 deg and the margin
        85.1 deg. The margins at +-0.5 V lie between 85.1 and 87.5 deg.
+   * - D5
+     - A power-up with PD low leaves the release synchroniser, the window and VALID
+       counters and the bias kick latch in whatever state they wake in.
+     - serious
+     - The datasheet states the power-up sequence: PD high until the supplies are within
+       range. PD resets every one of those registers. No power-on reset is added.
+     - ``powerup``: supplies, references and input ramp from zero in 500 ns with PD
+       following the supply, released at 700 ns (rows powerup and powerup_valid_codes)
+     - 610.5 ns from release to the last code outside 1 LSB, and no code with VALID high
+       outside 1 LSB, at tt (settled code 192).
+   * - D6
+     - The clock port allows a duty cycle of 45 to 55 %, and every bench ran at 50 %.
+     - moderate
+     - The benches take the duty cycle as a parameter (duty); ``make crossings`` runs
+       stage_settle and wake at 45 % and 55 % at slow.
+     - ``signoff sim benches/crossings.toml stage_settle wake --corner slow --at
+       duty=0.45,0.55``
+     - Both met, so no row is kept: settling error 0.0007 %, memory 0.078 and 0.195 mV,
+       wake 608.9 and 612.9 ns with no bad code while VALID is high (OTA of the first
+       cut; doc/crossings.rst has the run on the present circuit).
+   * - D7
+     - The sleep figure averaged from 200 to 600 ns after a uic start, while the 14 pF of
+       ladder-tap decoupling was still charging from VREFP (1.6 uA of the 6.04 uA).
+     - moderate
+     - The record runs to 3 us and the figure is the mean of the last ten clocks; the
+       ten before must agree within 2 %.
+     - ``sleep`` at fast (rows sleep_current and sleep_settled)
+     - 4.48 uA (limit 10 uA), 1.4 % from the clocks before.
    * - D8
      - The switched transient of ``ota_ac`` found its operating point only by ngspice's
        transient fallback at the slow corner, as did ``ota_step`` at tt and slow.
@@ -273,5 +314,14 @@ kinder than that use in four ways. The results below are from the schematic, fro
      - No run takes the fallback. The AC operating point holds the differential output
        of the transient within 0.33 mV at tt, slow and fast.
 
-Not yet covered: the extracted rows (no layout yet), the model rows, the logic and its
-flow, and the planted faults. They stand in signoff/pending.
+The same reading noted three cases below the serious level.
+
+* The bias start-up bench loads vbp with about six times the macro's mirror gates, so
+  its ready time is longer than the macro's. Not changed: the whole-converter benches
+  carry the real load, and there the codes are good 610 ns after release.
+* The comparator offset fixture has one comparator on its threshold taps, where six
+  share each tap in the converter, about 10 mV more kickback by estimate. Not yet
+  covered: the fixture keeps one comparator, and the offset of 22 mV (mean plus 3 sigma,
+  extracted, slow) leaves 38 mV of the 60 mV limit.
+* The wake figures assume a four-clock output latency of the correction logic, which is
+  not built yet. Not yet covered until the logic lands.
