@@ -31,11 +31,11 @@ xdrivep cascp firstp vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p
 xdriven cascn firstn vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
 xcascp outp cascbias cascp vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
 xcascn outn cascbias cascn vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
-* 60u/1u current sources driven by the CMFB; long for output resistance. Twice as wide
-* they would stay saturated at +0.185 V a side on 1.08 V at ff, 85 C, but the CMFB control
-* node then carries twice the gate and the common mode converges too slowly.
-xsourcep outp ctrl vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=13.650p ad=11.400p ps=78.64u pd=63.04u
-xsourcen outn ctrl vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=13.650p ad=11.400p ps=78.64u pd=63.04u
+* 90u/1u current sources driven by the CMFB; long for output resistance, and wide enough to
+* stay saturated at +0.185 V a side on 1.08 V at ff, 85 C (60u gave 58.7 dB there, 120u
+* doubled the control-node gate and the common mode converged too slowly)
+xsourcep outp ctrl vdd vdd sg13_lv_pmos w=90u l=1u ng=12 as=19.350p ad=17.100p ps=110.16u pd=94.56u
+xsourcen outn ctrl vdd vdd sg13_lv_pmos w=90u l=1u ng=12 as=19.350p ad=17.100p ps=110.16u pd=94.56u
 
 * COMPENSATION
 * 384 fF sets the unity-gain frequency near 270 MHz with 640 uS of input gm. It is sized
@@ -60,7 +60,7 @@ xbiasfoot biasfoot vss vss rppd w=0.5u l=29u
 * gives vcm at the output whatever the corner; the CMFB capacitors are referred to it
 xreplicadrive replicacasc loadgate vss vss sg13_lv_nmos w=6.25u l=0.3u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
 xreplicacasc replica cascbias replicacasc vss sg13_lv_nmos w=6.25u l=0.3u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
-xreplicasource replica replica vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 as=2.550p ad=2.550p ps=15.68u pd=15.68u
+xreplicasource replica replica vdd vdd sg13_lv_pmos w=11.25u l=1u ng=2 as=3.825p ad=2.138p ps=23.86u pd=12.01u
 
 * SWITCHED-CAPACITOR CMFB
 * 50 fF each, with small L = 0.3u switches for the same reason as the tgate cell.

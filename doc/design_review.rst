@@ -232,14 +232,15 @@ a row says so), run on the circuit of this change.
        review's figure at ff, 85 C, 1.08 V was 51.8 dB.
      - serious
      - Cascode foot 15 kOhm in place of 18 kOhm, so the drivers and loads keep about
-       0.15 V and the cascodes the rest. The bench holds the output at any residue.
+       0.15 V and the cascodes the rest; PMOS sources 90u/1u in place of 60u/1u. The
+       bench holds the output at any residue.
      - ``ota_ac`` at residues of -0.37 and +0.37 V (row ota_swing_gain), also at
        ``--corner fast --at vdd=1.08`` and ``--corner slow --at temp=85``;
        ``sah_hold`` at nine inputs over +-0.5 V (row sah_linearity)
-     - 66.84, 67.42 and 62.32 dB at tt, slow and fast (limit 60). At ss, 85 C, 1.08 V
-       61.42 dB. At ff, 85 C, 1.08 V 58.75 dB, not met: the PMOS sources leave
-       saturation on the high side, and doubling them slowed the CMFB (failure note
-       "Gain fell at the residue extremes"). Held output within 0.024, 0.034 and
+     - 66.99 to 67.39 dB at tt and slow, 62.64 dB at fast (limit 60). At ss, 85 C,
+       1.08 V 61.42 dB. At ff, 85 C, 1.08 V the 60u PMOS sources left saturation on the
+       high side (58.75 dB); at 90u it is 60.15 dB, kept as row
+       ota_swing_gain_low_supply (failure note "Gain fell at the residue extremes"). Held output within 0.024, 0.034 and
        0.096 mV of its line (limit 1 mV).
    * - D2
      - The sample-and-hold loop (feedback factor near 0.86) was never shown stable or

@@ -63,7 +63,11 @@ about 0.15 V and the cascodes get the rest. A wider output cascode alone made it
 and hands the room to the driver. Doubling the PMOS current sources kept the high side
 saturated at 1.08 V, but the CMFB control node then carried twice the gate and the
 output common mode fell to 0.28 V in ``ota_step`` at the slow corner (error 2.1 % at
-16 ns with the other changes in place), so they stay at 60u/1u. Figures are in the design review, case D1.
+16 ns with the other changes in place). At 60u/1u the crossing at ff, 85 C, 1.08 V gave
+58.7 dB at -0.37 V. Sources of 90u/1u (the replica 11.25u, so it stays one eighth of a
+half) give 60.15 dB there, and ``ota_step`` at slow stays at 0.099 % (``signoff sim
+signoff/dunpac.toml ota_ac --corner fast``, row ota_swing_gain_low_supply, and ota_step
+at slow, schematic). Figures are in the design review, case D1.
 
 Sample-and-hold loop short of margin
 ------------------------------------
