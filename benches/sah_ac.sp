@@ -52,8 +52,8 @@ rinn innsource vinn 50
 * SAMPLE-AND-HOLD
 * circuits/sah.spice with the OTA inputs brought out for the probes
 xcap sump botp botp sumn botn botn mdac_caps
-xinswitchp vinp botp sample sampleb vdd 0 tgate_sh
-xinswitchn vinn botn sample sampleb vdd 0 tgate_sh
+xinswitchp vinp botp sample sampleb 0 tgate_sh
+xinswitchn vinn botn sample sampleb 0 tgate_sh
 xsumswitchp sump vcmi sum 0 nswitch
 xsumswitchn sumn vcmi sum 0 nswitch
 xflipp botp outp hold holdb vdd 0 tgate
