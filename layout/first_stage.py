@@ -406,8 +406,7 @@ Y_BUNDLE = {net: 18.55 + 0.6 * index for index, net in enumerate(BUNDLE)}
 CLOCKS = ["rst", "rstb", "pha", "phab", "phr", "phrb"]
 Y_CLOCKS = {net: -3.0 - 0.6 * index for index, net in enumerate(CLOCKS)}
 # local tracks of the bias and replica block
-LOCAL = {"ctrl": 29.2, "replica": 29.8, "cascbias": 30.4, "vbp": 31.0, "loadgate": 31.6,
-         "replicacasc": 32.2, "biasfoot": 32.8}
+LOCAL = {"ctrl": 29.2, "replica": 29.8, "cascbias": 30.4, "vbp": 31.0, "loadgate": 31.6}
 U_FIRST = 7.2      # first-stage output risers, beside the input pair's well
 U_LOADGATE = 1.0   # load gate spines through the input pair
 U_CASCBIAS = 7.9   # cascode bias risers
@@ -475,9 +474,14 @@ def ota(kit):
         def at(u):
             return side * u
 
+        def corner(u, width):
+            """Lower left x of a block that spans u to u + width in this half."""
+            return u if side > 0 else -u - width
+
         # FIRST-STAGE LOADS
-        # Load and load cascode side by side; the cascodes hold the first-stage outputs
-        # at the drivers' current density.
+        # The loads and load cascodes of the two halves are mirror images, as is all their
+        # wiring, so a gradient across the cell moves both outputs alike and firstp and
+        # firstn carry the same wire capacitance.
         load = Mos(cell, kit, "nmos", 8, 0.3, 2, at(1.5), 0, mirror=left)
         load.strap(cell, [0, 2], "bottom", reach=0.95)
         load.gate_bar(cell, "top")
@@ -496,8 +500,10 @@ def ota(kit):
         tap("firstcentre" + name, x)
 
         # SECOND STAGE
-        # The cascode lies next to the load cascode and the driver outside it. Their
-        # shared node (cascp) is an M3 bar across both devices at mid-height.
+        # Drivers, cascodes and PMOS sources are mirrored pairs for the same reason, and
+        # each half's 275 uA reaches its rail over the same length of wide metal, so the
+        # outputs see no IR drop of their own. The cascode lies next to the load cascode and
+        # the driver outside it; their shared node (cascp) is an M3 bar across both devices.
         cascode = Mos(cell, kit, "nmos", 50, 0.3, 8, at(8.7), 0, mirror=left)
         driver = Mos(cell, kit, "nmos", 50, 0.3, 8, at(15.04), 0, mirror=left)
         driver.strap(cell, [0, 2, 4, 6, 8], "bottom", reach=0.95)
@@ -537,7 +543,7 @@ def ota(kit):
         clamp.drain_via(cell, 1)
         hwire(cell, "metal2", clamp.centre(1), at(U_FIRST + 0.1), 0.5, 0.29)
         cbar = clamp.gate_bar(cell, "top")
-        rect(cell, "metal1", cbar[0] if left else cbar[0], cbar[1], at(6.85), cbar[3])
+        rect(cell, "metal1", cbar[0], cbar[1], at(6.85), cbar[3])
         via(cell, at(6.65), OTA_TRACKS["pd"], "metal1", "metal3")
         tap("pd", at(6.65))
         if not left:
@@ -588,24 +594,23 @@ def ota(kit):
         tap("first" + name, at(U_FIRST))
 
         # COMMON-MODE RESISTOR AND MILLER CAPACITOR
-        # The 290 um resistor is 20 segments in series, firstp at the inner end and
-        # loadgate at the outer end. The Miller capacitor lies over it, its bottom plate
-        # (firstp) reached through a via stack on the first segment's head.
+        # Mirrored like the devices, so each first-stage output sees the same resistor,
+        # plate and wiring. The 290 um resistor is 20 segments in series, firstp at the
+        # inner end and loadgate at the outer end. The Miller capacitor lies over it, its
+        # bottom plate (firstp) reached through a via stack on the first segment's head.
         heads = resistor_array(cell, kit, at(U_SEGMENT), Y_RESISTOR, SEGMENTS, SEGMENT, 0.9, mirror=left)
         x, y, _ = heads[0]
         via(cell, x, y, "metal1", "metal5")
         x, y, _ = heads[-1]
         riser(cell, x, y, Y_BUNDLE["loadgate"])
         tap("loadgate", x)
-        miller_x = at(7.75) if not left else at(7.75) - 16
-        cap(cell, kit, miller_x, 25.85, 16)
+        cap(cell, kit, corner(7.75, 16), 25.85, 16)
 
         # NULLING RESISTOR
         # outp at the bottom head from an M4 riser, millerp at the top head under a
         # TopMetal1 stub from the Miller capacitor's top plate
         zero = kit.device("rppd", w="2u", l="12u", b=0)
-        zx = at(25.5) if not left else at(25.5) - 2.0
-        cell.add(gdstk.Reference(zero, (zx, 27.3)))
+        cell.add(gdstk.Reference(zero, (corner(25.5, 2.0), 27.3)))
         x = at(26.5)
         via(cell, x, 27.02, "metal1", "metal4")
         vwire(cell, "metal4", x, OTA_TRACKS["out"], 27.02)
@@ -618,8 +623,7 @@ def ota(kit):
         # BYPASS CAPACITOR
         # top plate (firstp) through a TopVia1 on an M5 tab of the Miller bottom plate,
         # bottom plate (loadgate) down to the bundle
-        bx = at(28.9) if not left else at(28.9) - 5.8
-        cap(cell, kit, bx, 27.0, 5.8)
+        cap(cell, kit, corner(28.9, 5.8), 27.0, 5.8)
         rect(cell, "metal5", at(24.2), 29.5, at(27.81), 30.3)
         top_via(cell, at(27.5), 29.9)
         rect(cell, "topmetal1", at(26.9), 29.08, at(29.5), 30.72)
@@ -633,14 +637,14 @@ def ota(kit):
         # Each switch is a transmission gate: the NMOS below, the PMOS above at the same
         # x, joined by M2 columns across the tracks between them. NMOS gates are contacted
         # below, PMOS gates above, so no gate riser crosses a column.
-        switches = [  # name, start u, strip nets, nmos gate, pmos gate
-            ("reset", 22.2, ["vcm", "out", "vcm"], "rst", "rstb"),
-            ("atop", 24.46, ["out", "refreshtop"], "pha", "phab"),
-            ("rtop", 26.04, ["refreshtop", "vcm"], "phr", "phrb"),
-            ("rbot", 27.62, ["replica", "refreshbot"], "phr", "phrb"),
-            ("abot", 29.2, ["refreshbot", "ctrl"], "pha", "phab"),
+        switches = [  # start u, strip nets, nmos gate, pmos gate
+            (22.2, ["vcm", "out", "vcm"], "rst", "rstb"),         # output reset
+            (24.46, ["out", "refreshtop"], "pha", "phab"),        # atop
+            (26.04, ["refreshtop", "vcm"], "phr", "phrb"),        # rtop
+            (27.62, ["replica", "refreshbot"], "phr", "phrb"),    # rbot
+            (29.2, ["refreshbot", "ctrl"], "pha", "phab"),        # abot
         ]
-        for label_name, u, nets, ngate, pgate in switches:
+        for u, nets, ngate, pgate in switches:
             fingers = len(nets) - 1
             width = 2 if fingers == 2 else 1
             nmos = Mos(cell, kit, "nmos", width * fingers, 0.3, fingers, at(u), Y_SWITCH_N, mirror=left)
@@ -650,9 +654,8 @@ def ota(kit):
                 high = pmos.drain_via(cell, index)
                 x = nmos.centre(index)
                 vwire(cell, "metal2", x, (low[1] + low[3]) / 2, (high[1] + high[3]) / 2)
-                key = net + name if net in ("out", "ctrl") else net + name
                 via(cell, x, OTA_TRACKS[net], "metal2", "metal3")
-                tap(key, x)
+                tap(net + name, x)
             bar = nmos.gate_bar(cell, "bottom")
             x = (bar[0] + bar[2]) / 2
             riser(cell, x, nmos.gate_y("bottom"), OTA_TRACKS[ngate])
@@ -679,10 +682,10 @@ def ota(kit):
             tap(net, x)
 
         # CMFB CAPACITORS
-        # sense (outp over ctrl) below, refresh (refreshtop over refreshbot) above
-        cx = at(32.6) if not left else at(32.6) - 5.8
-        cap(cell, kit, cx, 5.0, 5.8)
-        cap(cell, kit, cx, 12.3, 5.8)
+        # Sense (outp over ctrl) below, refresh (refreshtop over refreshbot) above, mirrored
+        # so that both outputs load ctrl through the same plates and wires.
+        cap(cell, kit, corner(32.6, 5.8), 5.0, 5.8)
+        cap(cell, kit, corner(32.6, 5.8), 12.3, 5.8)
         via(cell, at(32.3), OTA_TRACKS["ctrl"], "metal3", "metal5")
         tap("ctrl" + name, at(32.3))
         top_via(cell, at(31.3), OTA_TRACKS["out"])
