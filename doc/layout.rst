@@ -8,15 +8,14 @@ read into gdstk, which places them and draws every wire, tie and label. ``make l
 writes ``build/gds/{cell}.gds``, and ``make pictures`` renders the small views in this
 folder through KLayout's LayoutView. GDS is never committed.
 
-Four cells are drawn so far: ``nswitch``, ``tgate``, ``mdac_caps`` and ``comparator``.
-Each is held to DRC, LVS and one specification row of its own in
+Five cells are drawn so far: ``nswitch``, ``tgate``, ``mdac_caps``, ``comparator`` and
+``ota``. Each is held to DRC, LVS and one specification row of its own in
 ``signoff/{cell}.toml``, and ``signoff/dunpac.toml`` simulates its extracted netlist
-wherever a bench holds it. The OTA, the decision register and the S/H switch are still
-schematics.
+wherever a bench holds it. The decision register and the S/H switch are still schematics.
 
 Conventions
 -----------
-The OTA is to be drawn with the same script and helpers, so the rules are collected here.
+Every cell is drawn with the same script and helpers, so the rules are collected here.
 
 * A ``Mos`` is placed by the lower left corner of its active area, optionally mirrored
   left to right. It knows its S/D strips and gates, so wiring is written against them.
@@ -32,6 +31,10 @@ The OTA is to be drawn with the same script and helpers, so the rules are collec
   labelled on the pin purpose of their metal (8/2, 10/2, 30/2, 126/2) in the top cell.
 * Coordinates are kept on the 5 nm grid before a shape is centred on them. Half of an odd
   width (such as half a cap_cmim unit) must be snapped first.
+* A long rppd is drawn as straight segments of the PCell joined head to head on M1, which
+  LVS merges into the schematic's one resistor. One pSD and one EXTBlock rectangle cover
+  the whole array, and a row of separate PMOS PCells gets one pSD rectangle.
+* Clock lines keep away from high-impedance bias nodes (see ``ota``).
 
 Cells
 -----
@@ -81,6 +84,36 @@ centre line.
 * The pair drains (drainl, drainr) swap tracks at the centre line, so each has the mirror
   image of the other's neighbours. The gate tracks are ordered so that the gate risers
   beside the drain risers add up to the same length on both branches.
+
+ota
+~~~
+The two halves are mirror images about the centre line: the p half (firstp, outp) on the
+left. From the bottom lie the clock bundle, the vss rail, the NMOS row, the tracks of the
+second stage, the PMOS current sources beside the input pair, the tail, a bundle of
+analog tracks, and the common-mode resistors with the Miller capacitors over them. The
+CMFB of each half sits outside its second stage, and the bias and replica above the tail.
+The cell is 78.8 um by 50.1 um.
+
+* The input pair (xinp, xinn) is one 18-finger device in a well of its own tied to the
+  tail. The inner sixteen fingers form four pairs of each device, each pair around its own
+  drain, in the order A B A B B A B A, so both devices have their centroid on the centre
+  line and a linear gradient cancels. A dummy finger tied to the tail closes each end.
+* The drains are joined by two M3 bars across the pair. Each bar runs from the outer
+  drain on the far side to its own riser, so the two bars are mirror images.
+* The loads and load cascodes, the drivers, cascodes and PMOS current sources, the Miller
+  capacitors, the nulling and common-mode resistors, the bypass capacitors and the CMFB
+  capacitors and switches are mirrored pairs, wiring included. The extraction gives
+  26.9 fF of wiring on firstp against 27.2 fF on firstn, and 30.6 fF on each output.
+* Each half's 275 uA flows through a solid M1 block into the vss rail and from the vdd
+  rail through another, and through 0.6 um M3 bars for cascp and the output.
+* Each 150 kOhm common-mode resistor is 20 segments of 14.5 um in series, firstp at the
+  inner end, and the 384 fF Miller capacitor lies over it with its bottom plate on firstp.
+  The nulling resistor sits beside it, outp at its lower head and millerp at its upper
+  head under a TopMetal1 stub of the top plate.
+* The CMFB switches are transmission gates with the NMOS below and the PMOS above on the
+  same M2 columns. The analog nets that cross the cell (loadgate, ctrl, vbp, cascbias,
+  replica, vcm) share a bundle above the tail, and the clocks a bundle of their own along
+  the bottom edge, so that no clock line runs beside loadgate (see the failure notes).
 
 Results
 -------
@@ -136,6 +169,15 @@ the extraction adds. Row figures are from the extracted layout.
      - -2.72 mV
      - -3.02 mV
      - -2.84 mV
+   * - ota
+     - 3944.3
+     - 415.5
+     - clean
+     - 59 devices, 19 ports
+     - loop phase margin, at least 60 deg (ota_loop)
+     - 86.6 deg
+     - 94.5 deg
+     - 79.8 deg
 
 The extracted Cs is 205.4 fF on the p side and 206.2 fF on the n side at tt (mdac_ratio);
 the n side carries the tab crossings under its bus. The comparator's own row loads it with one kit
@@ -150,6 +192,52 @@ The comparator's trip point at tt with no mismatch is -2.7 mV from the threshold
 against -2.0 mV for the schematic (comparator_offset, ``--samples 0``). Over 40 mismatch
 samples at tt the extracted comparator gives -22.0 mV and +20.4 mV for mean -3 sigma and
 mean +3 sigma (sigma 7.1 mV), within the +-60 mV row.
+
+The OTA's own row comes from ``ota_loop``, which holds the OTA, the drawn switches and
+kit devices only. It is a flip-around stage of 200 fF cap_cmim in its amplify phase,
+loaded by the next stage's 400 fF a side, with vbp from a diode that the bench feeds
+with 40 uA through 1 kOhm in place of the bias cell. In ``signoff/dunpac.toml`` the
+blocks' benches then simulate the extracted OTA with the schematic bias. The figures
+below are from ``signoff sim signoff/dunpac.toml BENCH`` at each corner on the extracted
+OTA, against the same benches with the schematic OTA.
+
+.. list-table:: OTA figures, extracted against schematic (tt / slow / fast)
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Extracted
+     - Schematic
+   * - DC gain, dB (ota_ac)
+     - 68.82 / 69.39 / 65.78
+     - 68.46 / 68.94 / 65.95
+   * - phase margin, deg (ota_ac)
+     - 85.9 / 86.3 / 84.4
+     - 86.5 / 86.6 / 85.2
+   * - CMFB phase margin, deg (ota_ac)
+     - 82.2 / 82.1 / 82.9
+     - 88.0 / 87.0 / 88.9
+   * - DC gain at -0.37 V and +0.37 V, dB (ota_ac)
+     - 66.77 / 68.02 / 61.30
+     - 66.84 / 67.42 / 62.32
+   * - DC gain at +-0.37 V, ff, 85 C, 1.08 V, dB (ota_ac)
+     - 58.67
+     - 58.75
+   * - phase margin at +-0.5 V, deg (ota_ac)
+     - 84.9 / 85.7 / 83.0
+     -
+   * - phase margin, deg (sah_ac)
+     - 72.7 / 74.2 / 68.2
+     - 73.0 / 74.6 / 68.4
+   * - settling error, % (stage_settle)
+     - 0.0178 / 0.1181 / 0.0108
+     - 0.0154 at tt
+   * - memory, mV (stage_settle)
+     - 0.009 / 0.25 / 0.014
+     - 0.006 at tt
+
+Every row holds but ota_swing_gain_low_supply, which was missed on the schematic as well
+and stays in ``signoff/pending``. The CMFB margin loses about 6 deg to the 51 fF of wiring
+on ctrl, and the gain at the residue extremes at the fast corner loses 1 dB.
 
 Extraction
 ----------
@@ -176,6 +264,9 @@ that simulate it carry ``rshunt``.
    * - comparator
      - 21
      - 30 (two dummy fingers)
+   * - ota
+     - 59
+     - 170 (two dummy fingers, 47 resistor segments)
 
 Both short benches were run at tt once on the extracted cells and once with
 ``--schematic``, two at a time on the shared machine (load near 5 of 8 cores). Run time
@@ -202,6 +293,17 @@ dummy capacitors) and 214 wire capacitors in the cell definitions, but it takes 
 same number of time points (12343 against 12620) and iterations (39036 against 39964),
 so the cost is device evaluation alone. The residues agree within 0.33 mV.
 
+The OTA was timed in the same way, at tt on the shared machine two runs at a time (load
+near 2 of 8 cores), with every other drawn cell extracted in both runs. Each stage's
+extracted OTA holds 115 MOS fingers, 47 resistor segments, 8 capacitors and 876 wire
+capacitors, against 59 devices in the schematic. The fingers are the schematic's own and
+the two dummies; the extra resistors are the series segments. stage_settle took 423.5 s
+of user CPU time against 343.1 s with the schematic OTA (+23 %), for 17118 time points
+and 50104 iterations against 17097 and 49920, so the cost is again device evaluation.
+The residues agree within 0.14 mV.
+
 Once ``mdac_caps`` was drawn, the 5 fF bottom-plate estimates of each unit were taken out
 of ``circuits/stage.spice`` and ``circuits/sah.spice``. The estimates between cells (top
-plates, outputs) stay until a whole stage is drawn.
+plates, outputs) stay until a whole stage is drawn. The OTA's schematic carries no
+estimate of its own, and its cap_cmim (Miller, bypass and CMFB) now carry their
+bottom-plate parasitics from the extraction.

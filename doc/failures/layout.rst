@@ -72,3 +72,36 @@ The kit's PCell library imports psutil to read the process chain, and without it
 with an AttributeError on pya.Logger, which the klayout module lacks. psutil is in
 ``requirements.txt``. The library also writes preprocessed modules into the temporary
 folder, so the script points that at its own build folder.
+
+OTA common mode upset by clock coupling onto loadgate
+-----------------------------------------------------
+The first OTA that passed DRC and LVS gave 51.5 dB of DC gain at tt in ota_ac (68.5 dB
+on the schematic), with an output common mode 414 mV off in the AC operating point. In
+the switched transient the output common mode swung between 0.46 V and 0.59 V each phase,
+the summing nodes fell to 0.20 V and the supply current rose by 57 uA. Deleting all
+extracted capacitors restored the schematic's behaviour, and so did deleting only the
+4.6 fF between loadgate and the clocks. loadgate sets the first-stage load current and
+sits behind 150 kOhm, so each clock edge kicked the first-stage common mode, which then
+took longer than a phase to settle. The rst spine that fed the equaliser ran beside the
+two loadgate spines through the input pair (2.2 fF), and the CMFB PMOS gate risers ran
+beside the common-mode resistor's loadgate riser (1.4 fF to phab).
+
+The clocks now cross the cell in a bundle of their own along the bottom edge, reach the
+CMFB switches on M4 at the inner side of each block, and the equaliser takes rst from
+below. loadgate has 0.35 fF to all clocks together, and ota_ac gives 68.8 dB at tt.
+
+Derived buried layer against the well ties
+------------------------------------------
+The kit's deck derives nBuLay from every NWell at least 3 um wide, shrunk by 1 um. The
+ntap1 ties on the rail above the PMOS current sources carry their own nBuLay, 0.72 um
+from the derived one (NBL.b, 1.5 um). Each half's NWell now runs up over the ties, so the
+derived layer covers them. A tie placed 0.54 um beside the tail's derived layer made a
+notch of the same rule and was moved over it.
+
+Ties against the PCells' pSD
+----------------------------
+The extra deck flagged an ntap1 whose active area began 0.01 um inside a PMOS PCell's
+pSD as an abutted tie (pSD.e), and LVS found a pnpMPA there. The vdd rails were moved up
+so that each tie's active area keeps 0.03 um from the pSD (pSD.d1). The same deck also
+flagged pSD, EXTBlock and SalBlock gaps under 0.31 um between the common-mode resistor
+array and the nulling resistor beside it; the nulling resistor now lies 0.5 um further out.

@@ -32,3 +32,10 @@ source side only. In the hold phase the bottom plate can sit up to 0.5 V above t
 which biases the pmos drain junction forward into its well. That current is drawn from
 the OTA output, not from the summing node, so it loads the amplifier and leaves the held
 charge alone.
+
+Loop-gain bench left on the old port list
+-----------------------------------------
+When the switch's PMOS well moved to the input side, ``tgate_sh`` lost its vdd port, but
+``sah_ac`` still passed six nodes, so ngspice stopped every run with too many parameters
+for the subcircuit and the sah_phase_margin row had no value. The bench now passes the
+five ports that ``circuits/sah.spice`` passes.
