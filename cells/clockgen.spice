@@ -11,8 +11,8 @@ xrx1 clkn clk vdd vss sg13g2_inv_2
 xrx2 clkr clkn vdd vss sg13g2_inv_2
 
 * RELEASE SYNCHRONISER
-xsy1 sync1 sync1n clkr vdd pdbl vdd vss sg13g2_dfrbp_1
-xsy2 run runn clkr sync1 pdbl vdd vss sg13g2_dfrbp_1
+xsy1 sync1 sync1n clkr vdd pdbl vdd vss register
+xsy2 run runn clkr sync1 pdbl vdd vss register
 
 * CLOCK GATE
 * only the receiver, the synchroniser and this gate see the running clock in power-down
@@ -51,22 +51,24 @@ xdi2 dl2e dl2d vdd vss sg13g2_inv_1
 xda1 dl1n late2 dl1e vdd vss sg13g2_nand2_1
 xda2 dl2n late1 dl2e vdd vss sg13g2_nand2_1
 
-* WINDOW COUNTER
-* eight gated clocks after release, then it stops
-xwg wclk gclk count3n vdd vss sg13g2_lgcp_1
-xc0 count0 count0n wclk count0n run vdd vss sg13g2_dfrbp_1
-xc1 count1 count1n count0n count1n run vdd vss sg13g2_dfrbp_1
-xc2 count2 count2n count1n count2n run vdd vss sg13g2_dfrbp_1
-xc3 count3 count3n count2n count3n run vdd vss sg13g2_dfrbp_1
+* WINDOW AND VALID COUNTER
+* Eight gated clocks after release, then it waits for the window end and counts on to
+* fourteen, six clocks later, where VALID rises and it stops.
+xwn wenable window validn count3n vdd vss sg13g2_a21o_1
+xwg wclk gclk wenable vdd vss sg13g2_lgcp_1
+xc0 count0 count0n wclk count0n run vdd vss register
+xc1 count1 count1n count0n count1n run vdd vss register
+xc2 count2 count2n count1n count2n run vdd vss register
+xc3 count3 count3n count2n count3n run vdd vss register
 
 * BIAS-READY SYNCHRONISER
-xrd1 ready1 ready1n gclk ready run vdd vss sg13g2_dfrbp_1
-xrd2 ready2 ready2n gclk ready1 run vdd vss sg13g2_dfrbp_1
+xrd1 ready1 ready1n gclk ready run vdd vss register
+xrd2 ready2 ready2n gclk ready1 run vdd vss register
 
 * WINDOW END
 * one registered edge, sticky, at the later of eight clocks and bias-ready
 xwa windowd count3 ready2 window vdd vss sg13g2_a21o_1
-xwe window windown gclk windowd run vdd vss sg13g2_dfrbp_1
+xwe window windown gclk windowd run vdd vss register
 xwi wakeraw run windown vdd vss sg13g2_and2_1
 
 * the window closes only while phase 1 is high, so no summing-node or reset line
@@ -75,12 +77,8 @@ xwl wakep wakeraw late1 run vdd vss sg13g2_dlhrq_1
 xwk waken wakep vdd vss sg13g2_inv_1
 
 * VALID
-* six clocks after the window end, the pipeline latency
-xvg vclk gclk validn vdd vss sg13g2_lgcp_1
-xv0 valid0 valid0n vclk valid0n window vdd vss sg13g2_dfrbp_1
-xv1 valid1 valid1n valid0n valid1n window vdd vss sg13g2_dfrbp_1
-xv2 valid2 valid2n valid1n valid2n window vdd vss sg13g2_dfrbp_1
-xvn validn valid1 valid2 vdd vss sg13g2_nand2_1
+* the ripple passes no count with bits 1 to 3 all set on its way to fourteen
+xvn validn count1 count2 count3 vdd vss sg13g2_nand3_1
 xvo validi validn vdd vss sg13g2_inv_1
 xvb valid validi vdd vss sg13g2_buf_4
 
