@@ -8,7 +8,7 @@ xc3 vinp vinn t6 t2 cmp above3 below3 vdd vss comparator
 
 * REGISTERS
 * an unresolved comparator reads as below, one LSB at most
-xr1 f1 f1n dl above1 pdb vdd vss sg13g2_dfrbp_1
-xr2 f2 f2n dl above2 pdb vdd vss sg13g2_dfrbp_1
-xr3 f3 f3n dl above3 pdb vdd vss sg13g2_dfrbp_1
+xr1 f1 f1n dl above1 pdb vdd vss register
+xr2 f2 f2n dl above2 pdb vdd vss register
+xr3 f3 f3n dl above3 pdb vdd vss register
 .ends
