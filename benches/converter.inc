@@ -3,7 +3,9 @@
 * Trapezoidal integration rings on the reference pins when a DAC switch closes, and the
 * step then collapses, even damped (xmu = 0.4); Gear integration costs a quarter more
 * iterations and runs through.
-.option method=gear
+* KLU gives the same time points and iterations as Sparse in less time. These benches
+* have no .noise, which KLU would break.
+.option method=gear klu
 .include $ROOT/circuits/sah.spice
 .include $ROOT/circuits/stage.spice
 .include $ROOT/circuits/flash.spice
