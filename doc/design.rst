@@ -76,6 +76,9 @@ Blocks
      - master-slave register clocked by the DAC deadline, holding the decision for one
        clock; DAC selects are the deadline AND the register; D = +1 wins if both
        comparators are set.
+   * - register
+     - static master-slave flip-flop with an asynchronous clear and clocked feedback in
+       both latches (24 MOS), for the clock generator and the flash.
    * - tgate, tgate_sh, nswitch
      - MDAC switches (12u/18u at L = 0.3u), the sample-and-hold input switch (48u/64u at
        L = 0.3u) and the summing-node switch (NMOS 4u/0.13u).
@@ -162,7 +165,8 @@ next phase 1. During the window every summing node is held at 0.25 V, every OTA 
 tied to VCM, and each CMFB control node is tied to its replica voltage, so the common-mode
 loops start settled. The window ends at one registered edge, at the later of eight gated
 clocks and a twice-synchronised bias-ready, and closes while phase 1 is high, so no line
-glitches. Conversions start there and VALID rises six clocks later.
+glitches. Conversions start there and VALID rises six clocks later: the window counter,
+stopped at eight, counts on to fourteen once the window has ended, and stops again.
 
 Simulation
 ----------
