@@ -7,18 +7,18 @@ CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
 BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step \
 	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
-.PHONY: all convert test unit pending layout pictures signoff crossings clean
+.PHONY: all convert test unit pending layout extracted pictures signoff crossings clean
 
 all: unit
 
 # main job: the converter turns the ramp into codes at the typical corner
-convert:
+convert: extracted
 	signoff sim $(CONFIG) convert --corner tt -j 1 --samples 0
 	@echo "codes (sampled_ns code decisions flash):"
 	@cat build/signoff/dunpac.sim.convert/spec/convert/tt/codes.txt
 
 # the project's own tests, then the whole sign-off on the drawn cells
-test: unit pending layout signoff
+test: unit pending extracted signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -32,6 +32,14 @@ pending:
 layout:
 	$(PYTHON) layout/first_stage.py --out build/gds $(DRAWN)
 
+# extracted netlists of the drawn cells with their fingers merged, for the converter's
+# benches; Magic gives one device a finger, which the simulator evaluates one by one
+extracted: layout
+	signoff extract $(CONFIG) $(DRAWN)
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # small pictures of the drawn cells for the design notes
 pictures: layout
 	$(PYTHON) layout/pictures.py --gds build/gds --out doc $(DRAWN)
@@ -42,7 +50,7 @@ signoff:
 
 # each block's shortest bench once at the crossings of the ranges, and the stage and
 # wake benches at both ends of the clock's duty cycle; outside CI, results in build/crossings
-crossings: layout
+crossings: extracted
 	mkdir -p build/crossings
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --samples 0 \

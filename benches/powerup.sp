@@ -1,5 +1,5 @@
 * powerup: supplies ramp from zero with power-down held high, released 200 ns after the ramp
-.option method=gear
+.option method=gear klu
 .include $ROOT/circuits/sah.spice
 .include $ROOT/circuits/stage.spice
 .include $ROOT/circuits/flash.spice
