@@ -412,13 +412,13 @@ U_LOADGATE = 1.0   # load gate spines through the input pair
 U_CASCBIAS = 7.9   # cascode bias risers
 U_CTRL = 8.25      # CMFB control spines
 U_VDD = 8.75       # vdd riser from the side rail to the centre rail
-U_EDGE = 39.4
+U_EDGE = 44.92
 SEGMENTS = 20      # 290 um of common-mode resistor as 20 series segments of 14.5 um
 SEGMENT = 14.5
 U_SEGMENT = 6.95   # inner edge of the first segment, under the first-stage riser
-CONTROLS = {"rst": 21.0, "pha": 21.5, "phr": 22.0, "rstb": 22.5, "phab": 23.0, "phrb": 23.5}
-U_VCM = 30.75
-U_REPLICA = 31.35
+CONTROLS = {"rst": 26.52, "pha": 27.02, "phr": 27.52, "rstb": 28.02, "phab": 28.52, "phrb": 29.02}
+U_VCM = 36.27
+U_REPLICA = 36.87
 
 
 def resistor_array(cell, kit, x0, y0, count, length, pitch, mirror=False):
@@ -462,7 +462,7 @@ def ota(kit):
 
     # VSS RAIL
     rail = rect(cell, "metal1", -U_EDGE, -1.6, U_EDGE, -0.9)
-    for u in (4.0, 11.0, 18.0, 25.0, 32.0, 38.0):
+    for u in (4.0, 11.0, 18.0, 25.0, 31.5, 37.5, 43.5):
         for x in (-u, u):
             tie = substrate_tie(cell, kit, x - 0.39, -2.5)
             rect(cell, "metal1", tie[0], tie[3] - 0.1, tie[2], rail[1] + 0.1)
@@ -558,23 +558,23 @@ def ota(kit):
 
         # PMOS CURRENT SOURCES
         # gate bar below on the ctrl track; drains down to the outp bar, sources up to the vdd rail
-        source = Mos(cell, kit, "pmos", 60, 1, 8, at(8.75), Y_SOURCE, mirror=left)
+        source = Mos(cell, kit, "pmos", 90, 1, 12, at(8.75), Y_SOURCE, mirror=left)
         source.gate_bar(cell, "bottom")
-        for index in (0, 7):
+        for index in (0, 11):
             x = (source.gates[index][0] + source.gates[index][1]) / 2
             via(cell, x, OTA_TRACKS["ctrl"], "metal1", "metal3")
             tap("ctrl" + name, x)
-        for index in (1, 3, 5, 7):
+        for index in (1, 3, 5, 7, 9, 11):
             column = source.drain_via(cell, index)
             x = source.centre(index)
             vwire(cell, "metal2", x, OTA_TRACKS["out"], column[3])
             via(cell, x, OTA_TRACKS["out"], "metal2", "metal3")
             tap("out" + name, x)
-        strap = source.strap(cell, [0, 2, 4, 6, 8], "top", reach=0.5)
-        vdd_side = rect(cell, "metal1", at(8.6), strap[3] - 0.05, at(30.5), strap[3] + 0.55)
+        strap = source.strap(cell, list(range(0, 13, 2)), "top", reach=0.5)
+        vdd_side = rect(cell, "metal1", at(8.6), strap[3] - 0.05, at(36.02), strap[3] + 0.55)
         rect(cell, "metal1", source.left, source.top + 0.3, source.right, vdd_side[1] + 0.05)
         y_vdd = (vdd_side[1] + vdd_side[3]) / 2
-        for u in (10.5, 14.5, 18.5, 24.0, 28.0):
+        for u in (10.5, 14.5, 18.5, 22.5, 26.0, 29.52, 33.52):
             well_tie(cell, kit, at(u) - 0.5, y_vdd - 0.39)
         riser(cell, at(U_VDD), y_vdd, 24.9, "metal2")
         via(cell, at(U_VDD), 24.9, "metal1", "metal2")
@@ -638,11 +638,11 @@ def ota(kit):
         # x, joined by M2 columns across the tracks between them. NMOS gates are contacted
         # below, PMOS gates above, so no gate riser crosses a column.
         switches = [  # start u, strip nets, nmos gate, pmos gate
-            (22.2, ["vcm", "out", "vcm"], "rst", "rstb"),         # output reset
-            (24.46, ["out", "refreshtop"], "pha", "phab"),        # atop
-            (26.04, ["refreshtop", "vcm"], "phr", "phrb"),        # rtop
-            (27.62, ["replica", "refreshbot"], "phr", "phrb"),    # rbot
-            (29.2, ["refreshbot", "ctrl"], "pha", "phab"),        # abot
+            (27.72, ["vcm", "out", "vcm"], "rst", "rstb"),        # output reset
+            (29.98, ["out", "refreshtop"], "pha", "phab"),        # atop
+            (31.56, ["refreshtop", "vcm"], "phr", "phrb"),        # rtop
+            (33.14, ["replica", "refreshbot"], "phr", "phrb"),    # rbot
+            (34.72, ["refreshbot", "ctrl"], "pha", "phab"),       # abot
         ]
         for u, nets, ngate, pgate in switches:
             fingers = len(nets) - 1
@@ -664,8 +664,8 @@ def ota(kit):
             x = (bar[0] + bar[2]) / 2
             riser(cell, x, pmos.gate_y("top"), OTA_TRACKS[pgate])
             tap(pgate + name, x)
-        rect(cell, "nwell", at(8.44), Y_SOURCE - 0.31, at(30.49), 19.3)
-        rect(cell, "psd", at(22.02), Y_SWITCH_P - 0.3, at(30.36), Y_SWITCH_P + 3.3)
+        rect(cell, "nwell", at(8.44), Y_SOURCE - 0.31, at(36.01), 19.3)
+        rect(cell, "psd", at(27.54), Y_SWITCH_P - 0.3, at(35.88), Y_SWITCH_P + 3.3)
         for net, u in CONTROLS.items():
             x = at(u)
             via(cell, x, OTA_TRACKS[net], "metal3", "metal4")
@@ -684,25 +684,25 @@ def ota(kit):
         # CMFB CAPACITORS
         # Sense (outp over ctrl) below, refresh (refreshtop over refreshbot) above, mirrored
         # so that both outputs load ctrl through the same plates and wires.
-        cap(cell, kit, corner(32.6, 5.8), 5.0, 5.8)
-        cap(cell, kit, corner(32.6, 5.8), 12.3, 5.8)
-        via(cell, at(32.3), OTA_TRACKS["ctrl"], "metal3", "metal5")
-        tap("ctrl" + name, at(32.3))
-        top_via(cell, at(31.3), OTA_TRACKS["out"])
-        via(cell, at(31.3), OTA_TRACKS["out"], "metal3", "metal5")
-        rect(cell, "topmetal1", at(30.5), 7.18, at(33.4), 8.82)
-        tap("out" + name, at(31.3))
-        rect(cell, "metal5", at(31.55), 11.9, at(32.1), 12.5)
-        via(cell, at(31.8), 12.2, "metal4", "metal5")
-        vwire(cell, "metal4", at(31.8), OTA_TRACKS["refreshbot"], 12.2)
-        via(cell, at(31.8), OTA_TRACKS["refreshbot"], "metal3", "metal4")
-        tap("refreshbot" + name, at(31.8))
-        top_via(cell, at(31.3), 15.2)
-        via(cell, at(31.3), 15.2, "metal4", "metal5")
-        rect(cell, "topmetal1", at(30.5), 14.38, at(33.4), 16.02)
-        vwire(cell, "metal4", at(31.3), OTA_TRACKS["refreshtop"], 15.2)
-        via(cell, at(31.3), OTA_TRACKS["refreshtop"], "metal3", "metal4")
-        tap("refreshtop" + name, at(31.3))
+        cap(cell, kit, corner(38.12, 5.8), 5.0, 5.8)
+        cap(cell, kit, corner(38.12, 5.8), 12.3, 5.8)
+        via(cell, at(37.82), OTA_TRACKS["ctrl"], "metal3", "metal5")
+        tap("ctrl" + name, at(37.82))
+        top_via(cell, at(36.82), OTA_TRACKS["out"])
+        via(cell, at(36.82), OTA_TRACKS["out"], "metal3", "metal5")
+        rect(cell, "topmetal1", at(36.02), 7.18, at(38.92), 8.82)
+        tap("out" + name, at(36.82))
+        rect(cell, "metal5", at(37.07), 11.9, at(37.62), 12.5)
+        via(cell, at(37.32), 12.2, "metal4", "metal5")
+        vwire(cell, "metal4", at(37.32), OTA_TRACKS["refreshbot"], 12.2)
+        via(cell, at(37.32), OTA_TRACKS["refreshbot"], "metal3", "metal4")
+        tap("refreshbot" + name, at(37.32))
+        top_via(cell, at(36.82), 15.2)
+        via(cell, at(36.82), 15.2, "metal4", "metal5")
+        rect(cell, "topmetal1", at(36.02), 14.38, at(38.92), 16.02)
+        vwire(cell, "metal4", at(36.82), OTA_TRACKS["refreshtop"], 15.2)
+        via(cell, at(36.82), OTA_TRACKS["refreshtop"], "metal3", "metal4")
+        tap("refreshtop" + name, at(36.82))
 
     # load gates joined across the centre line, up to the bundle on M4
     rect(cell, "metal1", -2.0, 4.22, 2.0, 4.48)
@@ -777,15 +777,16 @@ def ota(kit):
     # bundle come up on M4. The replica source and cascode are stacked drain to drain.
     clampctrl = Mos(cell, kit, "pmos", 1, 1, 1, -6.0, Y_TOP)
     clampreplica = Mos(cell, kit, "pmos", 1, 1, 1, -3.9, Y_TOP)
-    replicasource = Mos(cell, kit, "pmos", 7.5, 1, 1, -1.7, Y_TOP)
-    biassource = Mos(cell, kit, "pmos", 2, 1, 1, 1.3, Y_TOP)
-    wakep = Mos(cell, kit, "pmos", 1.5, 0.3, 1, 3.6, Y_TOP)
-    waken = Mos(cell, kit, "nmos", 1, 0.3, 1, 6.18, Y_TOP, mirror=True)
-    for device in (clampctrl, clampreplica, replicasource, biassource):
+    replicasource = Mos(cell, kit, "pmos", 11.25, 1, 2, -1.7, Y_TOP)
+    biassource = Mos(cell, kit, "pmos", 2, 1, 1, 1.78, Y_TOP)
+    wakep = Mos(cell, kit, "pmos", 1.5, 0.3, 1, 3.88, Y_TOP)
+    waken = Mos(cell, kit, "nmos", 1, 0.3, 1, 6.46, Y_TOP, mirror=True)
+    for device in (clampctrl, clampreplica, biassource):
         device.strap(cell, [0], "bottom", reach=0.85)
-    rect(cell, "nwell", -6.61, 24.0, 4.89, Y_TOP + 7.81)
+    replicasource.strap(cell, [0, 2], "bottom", reach=0.85)
+    rect(cell, "nwell", -6.61, 24.0, 5.17, Y_TOP + 7.81)
     # one pSD over the row closes the gaps between the PCells' own
-    rect(cell, "psd", -6.18, Y_TOP - 0.3, 4.76, Y_TOP + 7.8)
+    rect(cell, "psd", -6.18, Y_TOP - 0.3, 5.04, Y_TOP + 7.8)
 
     # power-down clamps of ctrl and replica, gates joined (pdb)
     bar = clampctrl.gate_bar(cell, "top")
@@ -876,11 +877,11 @@ def ota(kit):
         tap("local" + net, x)
 
     # PORTS
-    rect(cell, "metal3", -37.5, 20.0, -36.5, 20.3)   # vbn is not used inside the cell
+    rect(cell, "metal3", -43.0, 20.0, -42.0, 20.3)   # vbn is not used inside the cell
     ports = [
         ("metal3", "inp", 0.5, OTA_TRACKS["inp"]), ("metal3", "inn", 0.5, OTA_TRACKS["inn"]),
         ("metal3", "outp", -12.0, OTA_TRACKS["out"]), ("metal3", "outn", 12.0, OTA_TRACKS["out"]),
-        ("metal3", "vbn", -37.0, 20.15), ("metal3", "pd", 0.5, OTA_TRACKS["pd"]),
+        ("metal3", "vbn", -42.5, 20.15), ("metal3", "pd", 0.5, OTA_TRACKS["pd"]),
         ("metal1", "pdb", (pdb[0] + pdb[2]) / 2, (pdb[1] + pdb[3]) / 2),
         ("metal1", "wake", (wake[0] + wake[2]) / 2, (wake[1] + wake[3]) / 2),
         ("metal1", "wakeb", (wakeb[0] + wakeb[2]) / 2, (wakeb[1] + wakeb[3]) / 2),
