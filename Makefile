@@ -35,8 +35,8 @@ layout:
 # extracted netlists of the drawn cells with their fingers merged, for the converter's
 # benches; Magic gives one device a finger, which the simulator evaluates one by one
 extracted: layout
-	signoff extract $(CONFIG) $(DRAWN)
 	for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
