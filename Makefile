@@ -4,7 +4,7 @@ DRAWN := nswitch tgate mdac_caps comparator ota
 # every configuration in signoff/, the drawn cells first and the whole macro last
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
-BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step \
+BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step sah_ac sah_hold \
 	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
 .PHONY: all convert test unit pending layout extracted pictures signoff crossings clean

@@ -239,8 +239,9 @@ a row says so), run on the circuit of this change.
        ``sah_hold`` at nine inputs over +-0.5 V (row sah_linearity)
      - 66.99 to 67.39 dB at tt and slow, 62.64 dB at fast (limit 60). At ss, 85 C,
        1.08 V 61.42 dB. At ff, 85 C, 1.08 V the 60u PMOS sources left saturation on the
-       high side (58.75 dB); at 90u it is 60.15 dB, kept as row
-       ota_swing_gain_low_supply (failure note "Gain fell at the residue extremes"). Held output within 0.024, 0.034 and
+       high side (58.75 dB); at 90u it is 60.15 dB on the schematic and
+       59.90 dB extracted, kept as row ota_swing_gain_low_supply and listed in
+       signoff/pending (failure note "Gain fell at the residue extremes"). Held output within 0.024, 0.034 and
        0.096 mV of its line (limit 1 mV).
    * - D2
      - The sample-and-hold loop (feedback factor near 0.86) was never shown stable or

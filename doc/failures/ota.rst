@@ -67,7 +67,8 @@ output common mode fell to 0.28 V in ``ota_step`` at the slow corner (error 2.1 
 58.7 dB at -0.37 V. Sources of 90u/1u (the replica 11.25u, so it stays one eighth of a
 half) give 60.15 dB there, and ``ota_step`` at slow stays at 0.099 % (``signoff sim
 signoff/dunpac.toml ota_ac --corner fast``, row ota_swing_gain_low_supply, and ota_step
-at slow, schematic). Figures are in the design review, case D1.
+at slow, schematic). Drawn and extracted, the OTA gives 59.90 dB there, so the row stays
+open in signoff/pending. Figures are in the design review, case D1.
 
 Sample-and-hold loop short of margin
 ------------------------------------
