@@ -50,17 +50,20 @@ signoff:
 
 # each block's shortest bench once at the crossings of the ranges, and the stage and
 # wake benches at both ends of the clock's duty cycle; outside CI, results in build/crossings
+# every bench runs even after a miss, which the row lines show and the exit status keeps
 crossings: extracted
 	mkdir -p build/crossings
+	@status=0; \
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --samples 0 \
-	        > build/crossings/$$bench.txt 2>&1 || exit 1; \
-	done
+	        > build/crossings/$$bench.txt 2>&1 || status=1; \
+	done; \
 	signoff sim benches/crossings.toml stage_settle --corner slow --at duty=0.45,0.55 -j 2 \
-	    > build/crossings/stage_settle_duty.txt 2>&1
+	    > build/crossings/stage_settle_duty.txt 2>&1 || status=1; \
 	signoff sim benches/crossings.toml wake --corner slow --at duty=0.45,0.55 -j 2 \
-	    > build/crossings/wake_duty.txt 2>&1
-	grep -h "^row" build/crossings/*.txt
+	    > build/crossings/wake_duty.txt 2>&1 || status=1; \
+	grep -h "^row" build/crossings/*.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

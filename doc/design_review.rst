@@ -293,9 +293,9 @@ a row says so), run on the circuit of this change.
        stage_settle and wake at 45 % and 55 % at slow.
      - ``signoff sim benches/crossings.toml stage_settle wake --corner slow --at
        duty=0.45,0.55``
-     - Both met, so no row is kept: settling error 0.0007 %, memory 0.078 and 0.195 mV,
-       wake 608.9 and 612.9 ns with no bad code while VALID is high (OTA of the first
-       cut; doc/crossings.rst has the run on the present circuit).
+     - Both met, so no row is kept: settling error 0.1268 and 0.1269 % (limit 0.2 %),
+       memory at most 0.247 mV, wake 608.84 and 612.84 ns with no bad code while VALID
+       is high, with the drawn cells extracted (Crossings of the operating ranges).
    * - D7
      - The sleep figure averaged from 200 to 600 ns after a uic start, while the 14 pF of
        ladder-tap decoupling was still charging from VREFP (1.6 uA of the 6.04 uA).

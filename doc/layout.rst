@@ -118,7 +118,8 @@ The cell is 78.8 um by 50.1 um.
 Results
 -------
 DRC (the kit's KLayout deck, density and antenna rules not run) and LVS (Magic and
-netgen) from ``signoff run signoff/{cell}.toml``. Wiring is the total capacitance that
+netgen) from ``signoff run signoff/{cell}.toml`` of 2026-12-23 on this machine, each
+SIGNOFF PASS. Wiring is the total capacitance that
 the extraction adds. Row figures are from the extracted layout.
 
 .. list-table::
@@ -170,14 +171,14 @@ the extraction adds. Row figures are from the extracted layout.
      - -3.02 mV
      - -2.84 mV
    * - ota
-     - 3944.3
-     - 415.5
+     - 4496.9
+     - 444.0
      - clean
      - 59 devices, 19 ports
      - loop phase margin, at least 60 deg (ota_loop)
-     - 86.6 deg
-     - 94.5 deg
-     - 79.8 deg
+     - 86.3 deg
+     - 94.0 deg
+     - 79.5 deg
 
 The extracted Cs is 205.4 fF on the p side and 206.2 fF on the n side at tt (mdac_ratio);
 the n side carries the tab crossings under its bus. The comparator's own row loads it with one kit
@@ -201,7 +202,7 @@ blocks' benches then simulate the extracted OTA with the schematic bias. The fig
 below are from ``signoff sim signoff/dunpac.toml BENCH`` at each corner on the extracted
 OTA, against the same benches with the schematic OTA.
 
-.. list-table:: OTA figures, extracted against schematic (tt / slow / fast)
+.. list-table:: OTA figures with its first 60u/1u PMOS sources, extracted against schematic (tt / slow / fast)
    :header-rows: 1
 
    * - Figure (bench)
@@ -236,7 +237,10 @@ OTA, against the same benches with the schematic OTA.
      - 0.006 at tt
 
 Every row holds but ota_swing_gain_low_supply, which was missed on the schematic as well
-and stays in ``signoff/pending``. The CMFB margin loses about 6 deg to the 51 fF of wiring
+and stays in ``signoff/pending``. With the present 90u/1u sources, drawn as twelve
+fingers, that gain is 59.90 dB extracted and 60.15 dB on the schematic (``ota_ac
+--corner fast --at vdd=1.08``, and the ff_low crossing gives the same 59.90 dB); the
+README's table has the other OTA figures of the present circuit from the CI run. The CMFB margin loses about 6 deg to the 51 fF of wiring
 on ctrl, and the gain at the residue extremes at the fast corner loses 1 dB.
 
 Extraction
@@ -301,6 +305,19 @@ the two dummies; the extra resistors are the series segments. stage_settle took 
 of user CPU time against 343.1 s with the schematic OTA (+23 %), for 17118 time points
 and 50104 iterations against 17097 and 49920, so the cost is again device evaluation.
 The residues agree within 0.14 mV.
+
+The converter's benches simulate a reduced form of each extracted netlist, which
+``make extracted`` writes with layout/merge_fingers.py after ``signoff extract``. Fingers
+that share gate, bulk, length and both channel nets become one device with the summed
+width, junction areas and perimeters and ng set to their count, as in the schematic.
+Dummies with all four terminals on one net and capacitors with both plates on one net are
+dropped, and every wire capacitor is kept. The OTA goes from 124 MOS to 46, the
+comparator from 30 devices to 21. signoff/dunpac.toml names these netlists in its cells'
+``extracted`` keys, and signoff requires each to match its schematic and to hold at least
+half of Magic's capacitance. On a 25-clock start of the convert ramp at slow the reduced
+netlists run as fast as the schematic. The comparator decides in 0.506 ns at tt from the
+reduced netlist against 0.523 ns from Magic's, since one PSP device with ng fingers does
+not carry the same edge effects as separate fingers.
 
 Once ``mdac_caps`` was drawn, the 5 fF bottom-plate estimates of each unit were taken out
 of ``circuits/stage.spice`` and ``circuits/sah.spice``. The estimates between cells (top

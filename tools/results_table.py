@@ -1,0 +1,92 @@
+"""README tables from a signoff run folder: every row's figures, and the time of each bench's runs."""
+
+import argparse
+import csv
+import json
+import os
+import re
+import sys
+from collections import OrderedDict
+
+LIMIT = re.compile(r"\(((?:at least|at most)[^)]*)\)")
+
+
+def read_figures(folder):
+    """Each row's (where, value, unit, netlist) in the order that signoff wrote them."""
+    rows = OrderedDict()
+    with open(os.path.join(folder, "spec", "values.csv"), newline="") as handle:
+        for record in csv.DictReader(handle):
+            rows.setdefault(record["row"], []).append(record)
+    if not rows:
+        raise ValueError(f"no figures in {folder}/spec/values.csv")
+    return rows
+
+
+def read_verdicts(folder):
+    """Each spec item's status and the limit quoted in its text."""
+    with open(os.path.join(folder, "report.json")) as handle:
+        report = json.load(handle)
+    verdicts = {}
+    for item in report["checks"]["spec"]["items"]:
+        match = LIMIT.search(item.get("text", ""))
+        verdicts[item["name"]] = (item["status"], match.group(1) if match else "")
+    return verdicts
+
+
+def number(text):
+    return f"{float(text):.4g}"
+
+
+def results(folder):
+    figures = read_figures(folder)
+    verdicts = read_verdicts(folder)
+    lines = ["| Row | Limit | Figures (corner: value) | Unit | Netlist | Status |",
+             "|---|---|---|---|---|---|"]
+    for name, records in figures.items():
+        status, limit = verdicts.get(name, ("not judged", ""))
+        values = "; ".join(f"{record['where']}: {number(record['value'])}" for record in records)
+        netlists = "/".join(sorted({record["netlist"] for record in records}))
+        lines.append(f"| {name} | {limit} | {values} | {records[0]['unit']} | {netlists} | {status} |")
+    return "\n".join(lines)
+
+
+def run_seconds(run):
+    """Wall time of one run: from its deck being written to its log's last write."""
+    return os.path.getmtime(os.path.join(run, "run.log")) - os.path.getmtime(os.path.join(run, "run.sp"))
+
+
+def times(folder):
+    benches = OrderedDict()
+    spec = os.path.join(folder, "spec")
+    for bench in sorted(os.listdir(spec)):
+        bench_folder = os.path.join(spec, bench)
+        if not os.path.isdir(bench_folder):
+            continue
+        for root, _, files in os.walk(bench_folder):
+            if "run.sp" in files and "run.log" in files:
+                benches.setdefault(bench, []).append(run_seconds(root))
+    if not benches:
+        raise ValueError(f"no runs under {spec}")
+    lines = ["| Bench | Runs | Longest run, s | Sum of runs, s |", "|---|---|---|---|"]
+    ordered = sorted(benches.items(), key=lambda entry: -max(entry[1]))
+    for bench, seconds in ordered:
+        lines.append(f"| {bench} | {len(seconds)} | {max(seconds):.0f} | {sum(seconds):.0f} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="a signoff run folder, such as build/signoff/dunpac")
+    options = parser.parse_args(argv)
+    print(results(options.folder))
+    print()
+    print(times(options.folder))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, ValueError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)
