@@ -260,6 +260,9 @@ What the first run found
 
 The first run of ``make crossings`` stopped at the stage decoder bench, whose glitch loop
 compared node vectors where it meant names (failure note "Bench: glitch figure compared
-line names"). The bench was mended and the run repeated. The capacitor array's bench
-has no supply, so its crossing row in benches/crossings.toml says so, as its own
-configuration does.
+line names"). The bench was mended and the run repeated. On this machine the run
+then stopped twice more. signoff refuses corners that set a supply for the capacitor
+array's bench, which has none, so its crossing row in benches/crossings.toml says so, as
+its own configuration does. And the make target stopped at the first bench that missed a
+row (ota_ac, at ff_low), so the later benches never ran; it now runs every bench, prints
+every row and fails at the end if any missed.

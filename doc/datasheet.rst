@@ -2,10 +2,11 @@ DUNPAC datasheet
 ================
 
 8-bit, 25 MS/s pipelined ADC hard macro in IHP SG13G2 (sg13_lv devices), 1.0 Vpp
-differential input, supply 1.08 to 1.32 V, -40 to 85 C. Every figure below is from the
-schematic at transistor level, from the bench and corner named, in the run of ``signoff run
-signoff/dunpac.toml`` on a clean clone of 2026-12-23 that the README's table gives. No
-block is drawn yet.
+differential input, supply 1.08 to 1.32 V, -40 to 85 C. Every figure below is at
+transistor level, from the bench and corner named, in the run of ``signoff run
+signoff/dunpac.toml`` on a clean clone of 2026-12-23 that the README's table gives. In
+that run the drawn cells of the first stage (OTA, comparator, capacitor array, MDAC and
+summing-node switches) are their extracted netlists, and the other cells are schematics.
 
 Main figures
 ------------
@@ -18,29 +19,33 @@ Main figures
      - Limit
      - Bench, corner
    * - wake-up, power-down release to every later code within 1 LSB, input +0.252 V
-     - 610.5 ns (tt), 610.9 ns (slow), 610.5 ns (fast)
+     - 610.50 ns (tt), 610.84 ns (slow), 610.50 ns (fast)
      - 1000 ns
      - wake, each corner
    * - wake-up, input +Vr/3
-     - 610.5 ns (tt), 610.9 ns (slow), 610.5 ns (fast)
+     - 610.50 ns (tt), 610.84 ns (slow), 610.50 ns (fast)
      - 1000 ns
      - wake_third, each corner
    * - VALID after release
-     - 690.5 ns (tt), 690.9 ns (slow), 690.5 ns (fast)
+     - 690.50 ns (tt), 690.85 ns (slow), 690.50 ns (fast)
      - after the first good code
      - wake, each corner
    * - active power, 25 MS/s, every supply and reference pin
-     - 6.05 mW (tt): 5.99 mW from VDDA, 0.057 mW from the references
+     - 6.08 mW (tt): 6.01 mW from VDDA, 0.064 mW from the references
      - 9 mW
      - power, tt
-   * - power-down current, clock running, every supply and reference pin
-     - 6.04 uA (fast): 4.41 uA from VDDA, 1.61 uA from VREFP
+   * - power-down current, clock running, every supply and reference pin, mean of the last
+       ten clocks of a 3 us record
+     - 3.85 uA (fast): 3.46 uA from VDDA, 0.07 uA from VREFP, 0.06 uA from VREFN,
+       0.25 uA from VCM
      - 10 uA
      - sleep, fast
    * - area
-     - not known until the layout is drawn
+     - not known until the whole macro is drawn; the drawn cells of one stage add up to
+       10613.4 um2 (extracted layout, without the stage decoder and the wiring between
+       cells)
      -
-     -
+     - signoff/CELL.toml of each drawn cell
 
 Operating conditions
 --------------------

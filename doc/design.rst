@@ -81,7 +81,8 @@ Blocks
        both latches (24 MOS), for the clock generator and the flash.
    * - tgate, tgate_sh, nswitch
      - MDAC switches (12u/18u at L = 0.3u), the sample-and-hold input switch (48u/64u at
-       L = 0.3u) and the summing-node switch (NMOS 4u/0.13u).
+       L = 0.3u, its PMOS in a well of its own tied to the input side) and the
+       summing-node switch (NMOS 4u/0.13u).
    * - mdac_caps
      - eight 100 fF cap_cmim units: Cs and Cf of both sides.
    * - bias

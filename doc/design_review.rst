@@ -212,9 +212,9 @@ Review of the first circuits
 
 A reading of the first circuits and their benches against the macro's real use found
 eight cases in which a bench passed where the circuit or the measurement failed. The
-results below are from the schematic unless a row says extracted, from ``signoff sim
-signoff/dunpac.toml BENCH --corner tt,slow,fast`` of each bench named (with ``--at`` where
-a row says so), run on the circuit of this change.
+results below are from the CI run of 2026-12-23 that the README's table gives, with the
+drawn cells (OTA, comparator, capacitor array, switches) extracted, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -237,12 +237,12 @@ a row says so), run on the circuit of this change.
      - ``ota_ac`` at residues of -0.37 and +0.37 V (row ota_swing_gain), also at
        ``--corner fast --at vdd=1.08`` and ``--corner slow --at temp=85``;
        ``sah_hold`` at nine inputs over +-0.5 V (row sah_linearity)
-     - 66.99 to 67.39 dB at tt and slow, 62.64 dB at fast (limit 60). At ss, 85 C,
-       1.08 V 61.42 dB. At ff, 85 C, 1.08 V the 60u PMOS sources left saturation on the
-       high side (58.75 dB); at 90u it is 60.15 dB on the schematic and
-       59.90 dB extracted, kept as row ota_swing_gain_low_supply and listed in
-       signoff/pending (failure note "Gain fell at the residue extremes"). Held output within 0.024, 0.034 and
-       0.096 mV of its line (limit 1 mV).
+     - 66.97 dB at tt, 67.89 dB at slow, 61.69 dB at fast (limit 60). At ss, 85 C,
+       1.08 V 62.30 dB (crossings). At ff, 85 C, 1.08 V the 60u PMOS sources left
+       saturation on the high side (58.75 dB on the schematic); at 90u it is 60.15 dB on
+       the schematic and 59.90 dB extracted, kept as row ota_swing_gain_low_supply and
+       listed in signoff/pending (failure note "Gain fell at the residue extremes"). Held
+       output within 0.029, 0.023 and 0.060 mV of its line (limit 1 mV).
    * - D2
      - The sample-and-hold loop (feedback factor near 0.86) was never shown stable or
        settled; it had 53.0 deg at fast with 265 fF Miller capacitors.
@@ -251,9 +251,9 @@ a row says so), run on the circuit of this change.
        could not reach 60 deg.
      - ``sah_ac`` (row sah_phase_margin); ``sah_hold``, full-scale step read at 16 ns
        against the end of a 200 ns hold (row sah_settling, slow and fast)
-     - 73.0, 74.4 and 68.5 deg at tt, slow and fast (limit 60). Step error 0.0017 % at
-       slow and 0.0008 % at fast (limit 0.2 %). The MDAC keeps 86.5, 86.6 and 85.2 deg;
-       its settling error is 0.0090, 0.1055 and 0.0000 % in ``stage_settle``.
+     - 75.3, 76.2 and 70.8 deg at tt, slow and fast (limit 60). Step error 0.0028 % at
+       slow and 0.0038 % at fast (limit 0.2 %). The MDAC keeps 87.2, 87.4 and 85.8 deg;
+       its settling error is 0.0134, 0.1268 and 0.0077 % in ``stage_settle``.
    * - D3
      - ``stage_settle`` took the final residue from three readings at 14, 15 and 16 ns
        and called it settled when they moved less than 20 uV/ns. A 0.24 V residue with
@@ -264,7 +264,7 @@ a row says so), run on the circuit of this change.
        for 200 ns, and the error is the reading at 16 ns against the residue 5 ns before
        that phase ends. The 60 ns tail is a case of the script's tests.
      - ``stage_settle`` (row stage_settling); tests/test_settle.py
-     - 0.0090, 0.1055 and 0.0000 % at tt, slow and fast with the OTA of D2 (limit 0.2 %).
+     - 0.0134, 0.1268 and 0.0077 % at tt, slow and fast with the OTA of D2 (limit 0.2 %).
        The test case reads 0.243 %, as its own 200 ns hold allows.
    * - D4
      - The margin was 180 deg plus the unwrapped phase, so a biased output printed
@@ -274,8 +274,8 @@ a row says so), run on the circuit of this change.
        into (-180, 180].
      - ``ota_ac`` at residues of -0.5 and +0.5 V (row ota_swing_phase_margin, at most
        180 deg), which prints the unwrapped value beside the margin
-     - At +0.5 V on the fast corner the unwrapped value is 445.1 deg and the margin
-       85.1 deg. The margins at +-0.5 V lie between 85.1 and 87.5 deg.
+     - At +0.5 V on the fast corner the unwrapped value is 444.6 deg and the margin
+       84.6 deg. The margins at +-0.5 V lie between 84.6 and 87.9 deg.
    * - D5
      - A power-up with PD low leaves the release synchroniser, the window and VALID
        counters and the bias kick latch in whatever state they wake in.
@@ -284,8 +284,8 @@ a row says so), run on the circuit of this change.
        range. PD resets every one of those registers. No power-on reset is added.
      - ``powerup``: supplies, references and input ramp from zero in 500 ns with PD
        following the supply, released at 700 ns (rows powerup and powerup_valid_codes)
-     - 610.5 ns from release to the last code outside 1 LSB, and no code with VALID high
-       outside 1 LSB, at tt (settled code 192).
+     - 610.50, 610.84 and 610.50 ns at tt, slow and fast from release to every later code
+       within 1 LSB, and no code with VALID high outside 1 LSB (settled code 192).
    * - D6
      - The clock port allows a duty cycle of 45 to 55 %, and every bench ran at 50 %.
      - moderate
@@ -303,7 +303,7 @@ a row says so), run on the circuit of this change.
      - The record runs to 3 us and the figure is the mean of the last ten clocks; the
        ten before must agree within 2 %.
      - ``sleep`` at fast (rows sleep_current and sleep_settled)
-     - 4.48 uA (limit 10 uA), 1.4 % from the clocks before.
+     - 3.85 uA (limit 10 uA), 1.40 % from the clocks before.
    * - D8
      - The switched transient of ``ota_ac`` found its operating point only by ngspice's
        transient fallback at the slow corner, as did ``ota_step`` at tt and slow.
@@ -313,8 +313,9 @@ a row says so), run on the circuit of this change.
        fallback off, so an unreachable point stops the run.
      - ``ota_ac``, ``sah_ac`` and ``ota_step`` at every corner, logs read for
        "Transient op"
-     - No run takes the fallback. The AC operating point holds the differential output
-       of the transient within 0.33 mV at tt, slow and fast.
+     - No run takes the fallback (no log of the CI run holds "Transient op"). The AC
+       operating point holds the differential output of the transient within 0.33 mV at
+       tt, slow and fast (run of the first fix).
 
 The same reading noted three cases below the serious level.
 
@@ -323,7 +324,7 @@ The same reading noted three cases below the serious level.
   carry the real load, and there the codes are good 610 ns after release.
 * The comparator offset fixture has one comparator on its threshold taps, where six
   share each tap in the converter, about 10 mV more kickback by estimate. Not yet
-  covered: the fixture keeps one comparator, and the offset of 22 mV (mean plus 3 sigma,
-  extracted, slow) leaves 38 mV of the 60 mV limit.
+  covered: the fixture keeps one comparator, and the offset of 21.2 mV (mean minus 3 sigma,
+  extracted, at tt and at slow in the CI run) leaves 38.8 mV of the 60 mV limit.
 * The wake figures assume a four-clock output latency of the correction logic, which is
   not built yet. Not yet covered until the logic lands.

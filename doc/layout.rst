@@ -184,15 +184,18 @@ The extracted Cs is 205.4 fF on the p side and 206.2 fF on the n side at tt (mda
 the n side carries the tab crossings under its bus. The comparator's own row loads it with one kit
 inverter on each output in place of its decision register, which is not drawn, so that
 the bench holds drawn cells only. In the converter's configuration the comparator_speed
-row keeps the real register (schematic) and gives 0.523, 0.784 and 0.417 ns at tt, slow
-and fast. Against the schematic comparator (0.429, 0.653 and 0.342 ns) the drawn one is
-20 to 22 % slower, and its clk input charge at tt grows from 12.0 fF to
+row keeps the real register (schematic) and gave 0.523, 0.784 and 0.417 ns at tt, slow
+and fast from Magic's netlist, and 0.506, 0.751 and 0.403 ns from the merged netlist in
+the CI run. Against the schematic comparator (0.429, 0.653 and 0.342 ns) the drawn one
+is 15 to 22 % slower, and its clk input charge at tt grows from 12.0 fF to
 18.7 fF, most of it the clock track from the column at the cell's left edge.
 
 The comparator's trip point at tt with no mismatch is -2.7 mV from the threshold,
 against -2.0 mV for the schematic (comparator_offset, ``--samples 0``). Over 40 mismatch
-samples at tt the extracted comparator gives -22.0 mV and +20.4 mV for mean -3 sigma and
-mean +3 sigma (sigma 7.1 mV), within the +-60 mV row.
+samples at tt Magic's extracted comparator gave -22.0 mV and +20.4 mV for mean -3 sigma
+and mean +3 sigma (sigma 7.1 mV), within the +-60 mV row. In the CI run that the README
+gives, with the merged netlist, they are -21.18 and +18.61 mV at tt and -21.15 and
++17.26 mV at slow.
 
 The OTA's own row comes from ``ota_loop``, which holds the OTA, the drawn switches and
 kit devices only. It is a flip-around stage of 200 fF cap_cmim in its amplify phase,

@@ -187,3 +187,29 @@ What was not kept
 Further gains need fewer devices in the blocks that every iteration evaluates (the OTAs,
 comparators and stage decoders hold 1159 of the 1944 MOS), or a clock generator whose
 edge chain is shorter than about 3 ns.
+
+With the drawn cells
+--------------------
+
+The extracted netlists of the drawn cells add wire capacitors and, in the OTA, 47 series
+rppd segments where the schematic has one resistor each. On the same 25-clock deck at
+slow, started together on the machine, the extracted cells took 306.9 s and the
+schematics 275.2 s (25994 against 26484 iterations), 11 % more for the same work. Looser
+Newton tolerances were measured once more on that deck: abstol = 1e-10 saved 1.2 % of
+the iterations and abstol = 1e-10 with vntol = 1e-5 saved 2.9 %, so neither was kept.
+
+The convert run at slow then took 2967 s (49.5 min) in the clean-clone CI run that the
+README gives, with eight runs on the machine for its first 32 minutes, against 2203 s
+(36.7 min) for the same deck (193936 iterations, 43349 time points in both) earlier the
+same day with two to five runs on the machine. The machine's own speed moved over the
+day: the 25-clock deck at slow took 295 s with five runs on the machine at 18:48,
+303 s with two at 19:06, 500 s with eight at 20:35, 441 to 479 s with five at 20:45 and
+430 s alone at 20:56.
+The 40 minutes planned for the convert run at slow are therefore met only when the
+machine is quiet, and the run stays over that plan in CI.
+
+Meeting it on a loaded machine needs a clock about a quarter cheaper. The stage
+decoders hold 522 of the 1944 MOS and the clock generator 470, and the clock generator's
+edge chain sets the time points, so the next levers are a decoder with fewer devices
+(one select gate in place of each select and complement pair saves 72 MOS) and a
+shorter edge chain, each a change of the circuit that needs its own review.

@@ -9,6 +9,7 @@ import sys
 from collections import OrderedDict
 
 LIMIT = re.compile(r"\(((?:at least|at most)[^)]*)\)")
+STRETCH = re.compile(r"stretch row (\w+), (met|missed)")
 
 
 def read_figures(folder):
@@ -26,10 +27,18 @@ def read_verdicts(folder):
     """Each spec item's status and the limit quoted in its text."""
     with open(os.path.join(folder, "report.json")) as handle:
         report = json.load(handle)
+    spec = report["checks"]["spec"]
     verdicts = {}
-    for item in report["checks"]["spec"]["items"]:
-        match = LIMIT.search(item.get("text", ""))
-        verdicts[item["name"]] = (item["status"], match.group(1) if match else "")
+    for item in spec["items"]:
+        text = item.get("text", "")
+        match = LIMIT.search(text)
+        status = "open (signoff/pending)" if item.get("pending") else item["status"]
+        verdicts[item["name"]] = (status, match.group(1) if match else "")
+    for note in spec.get("notes", []):
+        stretch = STRETCH.match(note)
+        if stretch:
+            match = LIMIT.search(note)
+            verdicts[stretch.group(1)] = (f"stretch, {stretch.group(2)}", match.group(1) if match else "")
     return verdicts
 
 
@@ -47,6 +56,9 @@ def results(folder):
         values = "; ".join(f"{record['where']}: {number(record['value'])}" for record in records)
         netlists = "/".join(sorted({record["netlist"] for record in records}))
         lines.append(f"| {name} | {limit} | {values} | {records[0]['unit']} | {netlists} | {status} |")
+    for name, (status, limit) in verdicts.items():
+        if name not in figures:
+            lines.append(f"| {name} | {limit} | not measured |  |  | {status} |")
     return "\n".join(lines)
 
 

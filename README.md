@@ -15,90 +15,149 @@ A bottom-plate sample-and-hold feeds six identical 1.5-bit flip-around MDAC stag
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), with nominal devices unless a row says samples, from the bench and corner named. Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C), fast (ff, bcs passives, 1.32 V, 85 C).
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, on this 8-core machine
+(commit a147832). Every configuration in `signoff/` was run; the verdicts were SIGNOFF PASS for each of the five drawn cells (nswitch, tgate, mdac_caps, comparator, ota) and SIGNOFF OPEN for dunpac, and `.ci/run` exited 0.
+The table below is printed by `python3 tools/results_table.py build/signoff/dunpac` from
+that run's folder, and lists every row of `signoff/dunpac.toml` with its figure at each
+corner (and at each `at` point or as the statistic of its mismatch samples).
 
-Run: `signoff run signoff/dunpac.toml` from `.ci/run` on a clean clone with an empty HOME,
-2026-12-23, verdict SIGNOFF OPEN (report in
-`build/signoff/dunpac/report.json`, table in `build/signoff/dunpac/spec/table.md`). Every
-figure is from the schematic, at transistor level.
+Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C), fast (ff, bcs
+passives, 1.32 V, 85 C). Figures are at transistor level with nominal devices unless
+the row takes mismatch samples. In every bench the five drawn cells (ota, comparator,
+mdac_caps, tgate, nswitch) are their extracted netlists, with their fingers merged back
+(`make extracted`). The netlist column is signoff's: "schematic" where the bench also
+holds a cell that is not drawn yet (bias, clock generator, vcmi_gen, ladder, stage
+decoder, flash register, S/H input switch), which is the case in every bench of the
+whole converter and of the stage, and "configured" where every cell of the bench is drawn and simulated from the merged
+netlist that the configuration names (tgate_ron). No figure of the table comes from a
+schematic of a drawn cell.
 
-| Row | Bench | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| convert_typical: reversals on the rising ramp | convert | at most 0 | 0 | | | met |
-| convert_typical_span: last code minus first | convert | 90 to 102 | 95 | | | met |
-| convert: reversals | convert | at most 0 | 0 | 0 | 0 | met |
-| convert_span | convert | 90 to 102 | 95 | 95 | 95 | met |
-| ota_dc_gain, dB | ota_ac | at least 60 | 69.47 | 70.29 | 65.62 | met |
-| ota_phase_margin, deg | ota_ac | at least 60 | 76.3 | 78.6 | 73.9 | met |
-| cmfb_phase_margin, deg | ota_ac | at least 45 | 86.8 | 85.4 | 88.4 | met |
-| stage_settling, % of the residue at 16 ns | stage_settle | at most 0.2 | 0.0000 | 0.0000 | 0.0249 | met (schematic; the extracted row is open) |
-| comparator_offset, mV, mean -3 sigma / +3 sigma, 40 samples | comparator_offset | -60 to 60 | -27.23 / 24.15 | | | met (schematic; the extracted row is open) |
-| active_power, mW | power | at most 9 | 6.048 | | | met |
-| sleep_current, uA, clock running | sleep | at most 10 | | | 6.035 | met |
-| wake, ns, input +0.252 V | wake | at most 1000 | 610.5 | 610.9 | 610.5 | met |
-| wake_stretch, ns (goal, gates nothing) | wake | at most 400 | 610.5 | 610.9 | 610.5 | goal missed |
-| bias_startup, ns | bias_startup | at most 500 | 130.9 | 167.0 | 110.1 | met |
-| wake_third, ns, input +Vr/3 | wake_third | at most 1000 | 610.5 | 610.9 | 610.5 | met |
-| wake_valid_codes: bad codes with VALID high | wake | at most 0 | 0 | 0 | 0 | met |
-| wake_third_valid_codes | wake_third | at most 0 | 0 | 0 | 0 | met |
-| stage_dac_agreement: residues off the registered decision | stage_settle | at most 0 | 0 | 0 | 0 | met |
-| stage_memory, mV | stage_settle | at most 1 | 0.007 | 0.135 | 0.019 | met |
-| switch_on_resistance, ohm | tgate_ron | at most 2000 | | 1355 | | met |
-| sh_switch_spread, ohm | tgate_ron | at most 220 | | 331 | | **open** |
-| comparator_decision, ns at 10 mV | comparator_speed | at most 0.8 | 0.429 | 0.653 | 0.342 | met |
-| bias_ready_order: early ready flags | bias_startup | at most 0 | 0 | 0 | 0 | met |
-| summing_line, V | bias_startup | 0.24 to 0.26 | 0.2489 | 0.2490 | 0.2488 | met |
-| model_sndr, model_agreement | (model) | | | | | open: not built |
-| logic_mismatches, logic_codes_checked, logic_reset | (logic) | | | | | open: not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | (flow) | | | | | open: not built |
+| Row | Limit | Figures (corner: value) | Unit | Netlist | Status |
+|---|---|---|---|---|---|
+| convert_typical | at most 0 | tt: 0 | codes | schematic | pass |
+| convert_typical_span | at least 90, at most 102 | tt: 95 | codes | schematic | pass |
+| convert | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| convert_span | at least 90, at most 102 | tt: 95; slow: 95; fast: 95 | codes | schematic | pass |
+| ota_dc_gain | at least 60 | tt: 68.7; slow: 69.13; fast: 65.84 | dB | schematic | pass |
+| ota_phase_margin | at least 60 | tt: 87.15; slow: 87.35; fast: 85.84 | deg | schematic | pass |
+| cmfb_phase_margin | at least 45 | tt: 82.7; slow: 82.3; fast: 83.37 | deg | schematic | pass |
+| stage_settling | at most 0.2 | tt: 0.0134; slow: 0.1268; fast: 0.0077 | % | schematic | pass |
+| comparator_offset | at least -60, at most 60 | tt, 3sigma of 40 samples: -21.18; tt, 3sigma of 40 samples: 18.61 | mV | schematic | pass |
+| active_power | at most 9 | tt: 6.077 | mW | schematic | pass |
+| sleep_current | at most 10 | fast: 3.849 | uA | schematic | pass |
+| wake | at most 1000 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | pass |
+| wake_stretch | at most 400 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | stretch, missed |
+| bias_startup | at most 500 | tt: 130.9; slow: 167; fast: 110.1 | ns | schematic | pass |
+| wake_third | at most 1000 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | pass |
+| wake_valid_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| wake_third_valid_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| powerup | at most 1000 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | pass |
+| powerup_valid_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| stage_dac_agreement | at most 0 | tt: 0; slow: 0; fast: 0 | cases | schematic | pass |
+| stage_memory | at most 1 | tt: 0.008; slow: 0.173; fast: 0.012 | mV | schematic | pass |
+| sleep_settled | at most 2 | fast: 1.405 | % | schematic | pass |
+| switch_on_resistance | at most 2000 | slow: 1355 | ohm | configured | pass |
+| sh_switch_spread | at most 220 | slow: 192.3 | ohm | schematic | pass |
+| comparator_offset_slow | at least -60, at most 60 | slow, 3sigma of 40 samples: -21.15; slow, 3sigma of 40 samples: 17.26 | mV | schematic | pass |
+| comparator_decision | at most 0.8 | tt: 0.5064; slow: 0.7507; fast: 0.4029 | ns | schematic | pass |
+| bias_ready_order | at most 0 | tt: 0; slow: 0; fast: 0 | flags | schematic | pass |
+| summing_line | at least 0.24, at most 0.26 | tt: 0.2489; slow: 0.249; fast: 0.2488 | V | schematic | pass |
+| ota_swing_gain | at least 60 | tt residue=-0.37: 66.98; tt residue=0.37: 66.97; slow residue=-0.37: 67.9; slow residue=0.37: 67.89; fast residue=-0.37: 61.7; fast residue=0.37: 61.69 | dB | schematic | pass |
+| ota_swing_phase_margin | at least 60, at most 180 | tt residue=-0.5: 86.9; tt residue=0.5: 86.28; slow residue=-0.5: 87.9; slow residue=0.5: 86.93; fast residue=-0.5: 87.36; fast residue=0.5: 84.64 | deg | schematic | pass |
+| sah_phase_margin | at least 60 | tt: 75.26; slow: 76.23; fast: 70.8 | deg | schematic | pass |
+| sah_settling | at most 0.2 | slow: 0.0028; fast: 0.0038 | % | schematic | pass |
+| sah_linearity | at most 1 | tt: 0.0288; slow: 0.0229; fast: 0.0603 | mV | schematic | pass |
+| ota_swing_gain_low_supply | at least 60 | fast residue=-0.37 vdd=1.08: 59.9; fast residue=0.37 vdd=1.08: 59.9 | dB | schematic | open (signoff/pending) |
+| model_sndr |  | not measured |  |  | open (signoff/pending) |
+| model_agreement |  | not measured |  |  | open (signoff/pending) |
+| logic_mismatches |  | not measured |  |  | open (signoff/pending) |
+| logic_codes_checked |  | not measured |  |  | open (signoff/pending) |
+| logic_reset |  | not measured |  |  | open (signoff/pending) |
+| flow_violations |  | not measured |  |  | open (signoff/pending) |
+| flow_slack_slow |  | not measured |  |  | open (signoff/pending) |
+| flow_slack_fast |  | not measured |  |  | open (signoff/pending) |
 
-The converter turns the ramp into codes 80 to 175 at every corner. Wake-up and VALID:
-the first good code comes 610.5 to 610.9 ns after release and VALID rises 80 ns later, at
-690.5 to 690.9 ns.
+Rows that fail stand in `signoff/pending` with their best figure, so the verdict is
+SIGNOFF OPEN; the parts not built yet (model, correction logic, flow) stand there too.
+The same run judged each drawn cell in its own configuration:
 
-Rows marked open stand in `signoff/pending` with their best figure; the parts not built yet stand there too.
+| Cell | Area, um2 | Wiring, fF | DRC | LVS | Own row, tt / slow / fast |
+|---|---|---|---|---|---|
+| nswitch | 8.14 | 1.34 | clean | 1 device, 4 ports match | summing_switch_on_resistance: 276.5 / 511.4 / 222.0 ohm (at most 1000) |
+| tgate | 82.37 | 7.21 | clean | 2 devices, 6 ports match | switch_on_resistance: 1355 ohm at slow (at most 2000) |
+| mdac_caps | 3955.71 | 134.18 | clean | 8 devices, 6 ports match | mdac_ratio: 0.035 / 0.032 / 0.039 % (at most 0.15) |
+| comparator | 660.40 | 34.45 | clean | 21 devices, 9 ports match | comparator_balance: -2.72 / -3.02 / -2.84 mV (within 10) |
+| ota | 4496.94 | 443.99 | clean | 59 devices, 19 ports match | ota_loop_phase_margin: 86.3 / 94.0 / 79.5 deg (at least 60) |
+
+The layout is drawn by `layout/first_stage.py` (the design note "Layout of the first stage" has the matching of each
+cell and the pictures). One copy of each cell adds up to 9203.6 um2, and the cells of
+one stage (ten tgates, two nswitches, the capacitor array, two comparators and the OTA)
+to 10613.4 um2, without the stage decoder and the wiring between cells. The whole macro
+is not put together yet, so its area is not known. The planted layout fault of
+signoff/mdac_caps.toml (the bottom-plate track of Cf on the p side given the y of the Cs
+track, which shorts Cs to Cf) was caught by LVS, and the planted circuit fault of
+signoff/dunpac.toml (the bias settling guard resistor drawn at a tenth of its length) by
+row bias_ready_order, in the same run.
+
+## CPU time of CI
+
+Each ngspice run is one thread, and `signoff run` runs up to eight at once on the eight
+cores. The times below are the wall time of each run, from its deck being written to its
+log's last write, in the run above (printed by `tools/results_table.py`). All eight cores
+were busy for most of the run, so they are close to CPU time.
+
+| Bench | Runs | Longest run, s | Sum of runs, s |
+|---|---|---|---|
+| convert | 3 | 2967 | 8824 |
+| powerup | 3 | 735 | 2131 |
+| wake_third | 3 | 658 | 1770 |
+| wake | 3 | 427 | 1267 |
+| sah_hold | 3 | 345 | 1005 |
+| power | 1 | 282 | 282 |
+| stage_settle | 3 | 273 | 810 |
+| sleep | 1 | 223 | 223 |
+| ota_ac | 17 | 56 | 740 |
+| sah_ac | 3 | 43 | 127 |
+| comparator_speed | 3 | 39 | 110 |
+| comparator_offset | 80 | 28 | 1479 |
+| bias_startup | 3 | 8 | 22 |
+| tgate_sh_ron | 1 | 0 | 0 |
+| tgate_ron | 1 | 0 | 0 |
+
+The whole of `.ci/run` took 3042 s (50 min 42 s), under the 75 minutes allowed and over
+the aim of 30. The dunpac configuration took 2969 s, set by the convert run at the slow
+corner: 2967 s (49.5 min) for 170 clocks, 193936 Newton iterations and 43349 time points.
+That is over the 40 minutes planned for it. The same deck, with the same iterations and
+time points, took 2203 s (36.7 min) earlier that day with two to five other runs on the
+machine. The machine's speed moved by 1.4 times over the day: the first 25 clocks of the
+ramp at slow took 303 s with two runs on the machine (19:06), 500 s with eight (20:35)
+and 430 s alone (20:56). The CI run had eight runs at once for its first 32 minutes.
+The design note on simulation time gives where a clock's time goes, what was tried, and
+the levers left (a stage decoder with fewer devices, a shorter clock edge chain). Each bench's
+time-out is at least 1.5 times its longest run above: 75 minutes for convert (1.52 times),
+30 minutes for the other whole-converter benches, stage_settle and sah_hold (2.4 times or
+more), and signoff's default of 30 minutes for the short ones (56 s at most).
 
 ## Use
-
-Two commands, from a clone with the tools below on the machine:
 
     make convert    # the converter turns the ramp into codes at tt and prints the codes and figures
     make test       # the project's own tests, the open items of signoff/pending, then the whole sign-off
 
-`.ci/run` installs what the project uses into a fresh environment (a Python virtual environment with the packages in `requirements.txt`, and make or Python from Debian if missing) and calls `make test`. It passes with an empty HOME.
+Other targets: `make layout` writes the GDS of the drawn cells into build/gds,
+`make extracted` their extracted and merged netlists into build/extracted, `make
+pictures` the PNGs of doc/, and `make crossings` runs each block's shortest bench at the
+crossings of the ranges (design note "Crossings of the operating ranges"), outside CI.
 
-Required tools, which the machine provides: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), and `signoff`, the project's sign-off command. `signoff run signoff/dunpac.toml` runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+`.ci/run` installs what the project uses into a fresh environment (a Python virtual
+environment with the packages in `requirements.txt`, and make or Python from Debian if
+missing) and calls `make test`. It passes with an empty HOME.
 
-## CPU time of CI
-
-Each ngspice run is one thread; `signoff run` runs up to eight at once on the eight cores
-of this machine. The times below are the wall time of each run on its own thread, from
-the file times of the run folders of the CI run of 2026-12-23 (`.ci/run` on a clean clone
-with an empty HOME), in which all eight cores were busy (so they are close to CPU time, and a little above it).
-
-| Bench | Runs | Longest run, s | Sum of runs, s |
-|---|---|---|---|
-| convert | 3 corners | 3010 | 8975 |
-| wake | 3 corners | 685 | 2032 |
-| wake_third | 3 corners | 656 | 1934 |
-| stage_settle | 3 corners | 381 | 1092 |
-| power | tt | 453 | 453 |
-| comparator_offset | 40 samples at tt | 19 | 585 |
-| comparator_speed | 3 corners | 38 | 109 |
-| ota_ac | 3 corners | 32 | 90 |
-| sleep | fast | 79 | 79 |
-| bias_startup | 3 corners | 13 | 35 |
-| tgate_ron | slow | 1 | 1 |
-
-The spec check took 3010 s, set by the convert run at the slow corner, and the whole of
-`.ci/run` 50 min 17 s (256 min of CPU). That is over the
-aim of about 30 minutes for the whole of CI. A 10-clock run of the top level at the slow
-corner was timed first, at 9.3 s a clock on one thread with the trapezoidal rule and the
-machine otherwise idle; the convert run at slow took 19 s a clock (170 clocks) with Gear
-integration, which the reference pins need at the slow and fast corners, and with eight
-runs sharing the machine. The ramp cannot be shorter than its 151 conversions, because it
-must step at most 0.5 LSB within 8 LSB of each first-stage threshold and at most 0.75 LSB
-elsewhere over the full range, whatever a clock costs.
+Required tools, which the machine provides: ngspice 45 with the IHP SG13G2 PDK under
+`$PDK_ROOT` (`ihp-sg13g2`), Magic and netgen (which signoff calls for extraction and
+LVS), KLayout, and `signoff`, the project's sign-off command. `signoff run
+signoff/dunpac.toml` runs every bench at its corners and holds each figure to the
+specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -106,9 +165,10 @@ elsewhere over the full range, whatever a clock costs.
 |---|---|
 | cells/ | the leaf blocks, one hand-written SPICE subcircuit a file |
 | circuits/ | the levels above: sample-and-hold, stage, flash, top level |
-| benches/ | the ngspice decks, one a bench |
+| benches/ | the ngspice decks, one a bench, and the crossings configuration |
+| layout/ | the gdstk script of the drawn cells, the finger merge of their extracted netlists, the pictures |
 | dunpac/ | the correction and the benches' post scripts (Python) |
-| tests/ | tests of the Python code; tests/cases holds their inputs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review and the notes on design failures |
-| tools/ | design aids (junction geometry of a MOS) |
+| tests/ | tests of the Python code; tests/cases holds their inputs, tests/faults the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, layout, crossings, the design review, the datasheet and the notes on design failures |
+| tools/ | design aids (junction geometry of a MOS, the README tables) |
