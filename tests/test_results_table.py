@@ -31,6 +31,7 @@ class ResultsTableTest(unittest.TestCase):
         self.assertIn("| stage_settling | at most 0.1 | slow: 0.1268 | % | schematic | fail |", table)
         self.assertIn("| wake | at most 1000 | slow: 1200 | ns | schematic | open (signoff/pending) |", table)
         self.assertIn("| model_sndr |  | not measured |  |  | open (signoff/pending) |", table)
+        self.assertIn("| model_sndr_stretch |  | not measured |  |  | stretch, not measured |", table)
         self.assertIn("| wake_stretch | at most 400 | slow: 1200 | ns | schematic | stretch, missed |", table)
 
     def test_longest_bench_first_in_both_orders(self):

@@ -9,7 +9,7 @@ import sys
 from collections import OrderedDict
 
 LIMIT = re.compile(r"\(((?:at least|at most)[^)]*)\)")
-STRETCH = re.compile(r"stretch row (\w+), (met|missed)")
+STRETCH = re.compile(r"stretch row (\w+), (met|missed|not measured)")
 
 
 def read_figures(folder):

@@ -76,6 +76,7 @@ schematic of a drawn cell.
 | flow_violations |  | not measured |  |  | open (signoff/pending) |
 | flow_slack_slow |  | not measured |  |  | open (signoff/pending) |
 | flow_slack_fast |  | not measured |  |  | open (signoff/pending) |
+| model_sndr_stretch |  | not measured |  |  | stretch, not measured |
 
 Rows that fail stand in `signoff/pending` with their best figure, so the verdict is
 SIGNOFF OPEN; the parts not built yet (model, correction logic, flow) stand there too.
