@@ -46,7 +46,12 @@ rsumdcn sumdcn sumn 1e15
 voutset outset 0 0
 lctrldc xdut.ctrl ctrldc 1u
 rctrldc ctrldc ctrlset 1e15
-vctrlset ctrlset 0 0.6
+* The control node is held at the transient's settled value, corrected at DC so that the
+* output common mode stays where the transient left it: the outputs' common-mode
+* resistance is so high that the bare control voltage let it move by 10 to 75 mV.
+vctrlref ctrlref 0 0.6
+vcmset cmset 0 0.55
+bctrlset ctrlset 0 v = v(ctrlref) + 10*((v(outp) + v(outn))/2 - v(cmset))
 
 .control
 set num_threads=1
@@ -65,7 +70,8 @@ let idd_ua = 1e6*idd_average
 let output_cm = (outp_settled + outn_settled)/2
 echo "output common mode at the end of the amplify phase: $&output_cm V"
 let out_settled = outp_settled - outn_settled
-alter vctrlset dc = $&ctrl_settled
+alter vctrlref dc = $&ctrl_settled
+alter vcmset dc = $&output_cm
 alter voutset dc = $&out_settled
 alter vwake dc = 0
 let supply = @vsupply[dc]

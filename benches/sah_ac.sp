@@ -109,7 +109,12 @@ rsumdcn sumdcn sumn 1e15
 voutset outset 0 0
 lctrldc xdut.ctrl ctrldc 1u
 rctrldc ctrldc ctrlset 1e15
-vctrlset ctrlset 0 0.6
+* The control node is held at the transient's settled value, corrected at DC so that the
+* output common mode stays where the transient left it: the outputs' common-mode
+* resistance is so high that the bare control voltage let it move by 10 to 75 mV.
+vctrlref ctrlref 0 0.6
+vcmset cmset 0 0.55
+bctrlset ctrlset 0 v = v(ctrlref) + 10*((v(outp) + v(outn))/2 - v(cmset))
 
 .control
 set num_threads=1
@@ -124,7 +129,9 @@ meas tran ctrl_settled find v(xdut.ctrl) at=299n > /dev/null
 meas tran outp_settled find v(outp) at=299n > /dev/null
 meas tran outn_settled find v(outn) at=299n > /dev/null
 let out_settled = outp_settled - outn_settled
-alter vctrlset dc = $&ctrl_settled
+let cm_settled = (outp_settled + outn_settled)/2
+alter vctrlref dc = $&ctrl_settled
+alter vcmset dc = $&cm_settled
 alter voutset dc = $&out_settled
 alter vwake dc = 0
 let supply = @vsupply[dc]

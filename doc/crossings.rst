@@ -87,25 +87,31 @@ Rows and figures
      - 0.751
    * - ota_ac, DC gain at zero output, dB
      - 60
-     - 65.33
-     - 64.19
-     - 72.61
-     - 68.17
+     - 65.11
+     - 63.85
+     - 72.59
+     - 68.01
    * - ota_ac, DC gain at +-0.37 V output, dB
      - 60
-     - 62.30
-     - **59.90**
-     - 69.10
-     - 66.70
+     - 62.44
+     - 60.42
+     - 71.92
+     - 66.41
    * - ota_ac, phase margin at zero and +-0.5 V output, deg
      - 60
-     - 82.2 or more at every crossing
+     - 81.4 or more at every crossing
      -
      -
      -
    * - ota_ac, common-mode phase margin, deg
      - 45
-     - 80.0 or more at every crossing
+     - 79.8 or more at every crossing
+     -
+     -
+     -
+   * - ota_ac, output common mode of the AC operating point against the transient's, mV
+     - 1
+     - 0.15 or less at every crossing
      -
      -
      -
@@ -117,10 +123,10 @@ Rows and figures
      - 0.006
    * - sah_ac, phase margin, deg
      - 60
-     - 74.7
-     - 68.7
-     - 80.4
-     - 68.8
+     - 73.5
+     - 68.3
+     - 78.6
+     - 65.4
    * - sah_hold, step error at 16 ns, %
      - 0.2
      - 0.0014
@@ -212,10 +218,12 @@ Rows and figures
      -
      -
 
-Every crossing met every row but one. The stage OTA's gain at a residue of -0.37 V falls
-to 59.90 dB at ff_low, the case of row ota_swing_gain_low_supply (the fast corner at
-1.08 V is the same point), which stands in signoff/pending with that figure. Its cause and
-the attempts so far are in the failure note "Gain fell at the residue extremes". The
+Every crossing met every row. The stage OTA's gain at a residue of -0.37 V is lowest at
+ff_low, 60.42 dB, the case of row ota_swing_gain_low_supply (the fast corner at 1.08 V is
+the same point). The first crossing run read 59.90 dB there, at an operating point whose
+output common mode lay 23 mV off the switched transient's; ota_ac and sah_ac were run
+again at the four crossings after the benches held it (failure note "Operating point
+with the output common mode off"), and their figures above are from that run. The
 comparator's decision at ss_hot (0.766 ns) comes within 5 % of its limit and is the
 slowest of all corners, since the slow corner is cold; its row is judged at the three
 corners of sign-off only.

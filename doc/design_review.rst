@@ -239,10 +239,13 @@ another run.
        ``sah_hold`` at nine inputs over +-0.5 V (row sah_linearity)
      - 66.97 dB at tt, 67.89 dB at slow, 61.69 dB at fast (limit 60). At ss, 85 C,
        1.08 V 62.30 dB (crossings). At ff, 85 C, 1.08 V the 60u PMOS sources left
-       saturation on the high side (58.75 dB on the schematic); at 90u it is 60.15 dB on
-       the schematic and 59.90 dB extracted, kept as row ota_swing_gain_low_supply and
-       listed in signoff/pending (failure note "Gain fell at the residue extremes"). Held
-       output within 0.029, 0.023 and 0.060 mV of its line (limit 1 mV).
+       saturation on the high side (58.75 dB on the schematic); at 90u it read 60.15 dB on
+       the schematic and 59.90 dB extracted, at an operating point whose output common
+       mode lay 23 mV below the transient's (D8). Held there, the extracted OTA gives
+       60.42 dB and its schematic 60.28 dB, so row ota_swing_gain_low_supply is met
+       (failure notes "Gain fell at the residue extremes" and "Operating point with the
+       output common mode off"). Held output within 0.029, 0.023 and 0.060 mV of its line
+       (limit 1 mV).
    * - D2
      - The sample-and-hold loop (feedback factor near 0.86) was never shown stable or
        settled; it had 53.0 deg at fast with 265 fF Miller capacitors.
@@ -315,7 +318,13 @@ another run.
        "Transient op"
      - No run takes the fallback (no log of the CI run holds "Transient op"). The AC
        operating point holds the differential output of the transient within 0.33 mV at
-       tt, slow and fast (run of the first fix).
+       tt, slow and fast (run of the first fix). The output common mode was left free
+       and lay 10 to 75 mV off the transient's in the CI run of commit a147832 (23 mV at
+       ff, 85 C, 1.08 V, -0.37 V, extracted OTA); the
+       control node's DC path now corrects it, and rows ota_op_common_mode,
+       ota_op_common_mode_low_supply and sah_op_common_mode hold it within 1 mV (0.14 mV
+       at most in ``signoff sim signoff/dunpac.toml ota_ac sah_ac``, drawn cells
+       extracted).
 
 The same reading noted three cases below the serious level.
 

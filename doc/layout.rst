@@ -239,12 +239,15 @@ OTA, against the same benches with the schematic OTA.
      - 0.009 / 0.25 / 0.014
      - 0.006 at tt
 
-Every row holds but ota_swing_gain_low_supply, which was missed on the schematic as well
-and stays in ``signoff/pending``. With the present 90u/1u sources, drawn as twelve
-fingers, that gain is 59.90 dB extracted and 60.15 dB on the schematic (``ota_ac
---corner fast --at vdd=1.08``, and the ff_low crossing gives the same 59.90 dB); the
-README's table has the other OTA figures of the present circuit from the CI run. The CMFB margin loses about 6 deg to the 51 fF of wiring
-on ctrl, and the gain at the residue extremes at the fast corner loses 1 dB.
+Every row holds. Row ota_swing_gain_low_supply first read 59.90 dB extracted and
+60.15 dB on the schematic, at an operating point whose output common mode lay 23 mV off
+the switched transient's; with the benches holding it there, the drawn OTA (90u/1u
+sources as twelve fingers) gives 60.42 dB extracted and 60.28 dB on the schematic
+(``signoff sim signoff/dunpac.toml ota_ac --corner fast --at vdd=1.08 --at
+residue=-0.37,0.37``, with and without ``--schematic``); the README's table has the other
+OTA figures of the present circuit from the CI run. In the first extracted run, read
+before the operating point held the common mode, the CMFB margin lost about 6 deg to the
+51 fF of wiring on ctrl, and the gain at the residue extremes at the fast corner 1 dB.
 
 Extraction
 ----------

@@ -213,3 +213,78 @@ decoders hold 522 of the 1944 MOS and the clock generator 470, and the clock gen
 edge chain sets the time points, so the next levers are a decoder with fewer devices
 (one select gate in place of each select and complement pair saves 72 MOS) and a
 shorter edge chain, each a change of the circuit that needs its own review.
+
+Third attempt: what sets the time points
+----------------------------------------
+
+The third attempt asked whether the clock generator's edge chain could be made cheaper
+by making it shorter, and whether any integration setting takes fewer points without a
+change of the circuit. Each run is the clockgen_timing bench with ``rusage`` after the
+transient (1000 ns, release at 100 ns, about 22 running clocks), run with ``signoff sim``
+on the schematic, one ngspice thread each, from a copy of the bench outside the
+repository.
+
+.. list-table:: clockgen_timing, 1000 ns
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Time points (with rejected)
+     - Iterations
+   * - unchanged
+     - slow
+     - 5784
+     - 22934
+   * - unchanged
+     - tt
+     - 5832
+     - 22921
+   * - unchanged
+     - fast
+     - 5717
+     - 22169
+   * - trtol = 10 (7 is ngspice's default)
+     - slow
+     - 5071
+     - 20729
+   * - maxord = 3, and maxord = 4
+     - slow
+     - 5784
+     - 22934
+   * - clock from a behavioural source with tanh edges (no breakpoints)
+     - slow
+     - stopped at 269.8 ns, timestep too small at clk
+     -
+
+What the runs show:
+
+- The edge chain lasts 2.3 times longer at slow than at fast, and the time points differ
+  by 1.2 %. The step count follows the number of transitions in sequence, not how long
+  they take, so a faster or more tightly timed chain saves nothing; only fewer gates in
+  sequence would. One clock at slow, written out point by point, has about 75 accepted
+  points in the 3.8 ns after each clock edge, at steps of 30 to 100 ps, and the chain
+  from the pin to the last line driver holds about 25 transitions in sequence on each
+  edge (receiver, clock gate, non-overlap nor, early buffers, lead delay, late buffers,
+  line driver, then the same for the other phase, and the deadline delay and its
+  driver): about 3 points a transition. A generator with the same non-overlap, early
+  lead and deadline needs most of those stages, so a redesign would save a fifth of the
+  clock generator's points at best, and the stages' own events (comparators, DAC
+  selects) fall in the same window.
+- trtol = 10 takes 12 % fewer points and 10 % fewer iterations, less than half of what
+  the plan needs, and it loosens the accuracy the yardstick above holds, so it was not
+  measured further.
+- maxord changes nothing: ngspice's step control raises the Gear order from 1 to 2 and
+  never further.
+- The four corners of each clock pulse are breakpoints, where the step restarts at 5 to
+  20 ps. A clock without breakpoints (tanh edges of the same rise time through the same
+  50 ohm) stopped at the first edges after release, so the pulse source stays.
+
+The convert run at slow therefore stays over the 40 minutes planned for it in the
+clean-clone CI, after three recorded attempts: the lean registers, the single counter and
+KLU (kept, 1.26 times at slow); integration method, maximum step and Newton tolerances
+(not kept); and the time-point analysis above. It stands in signoff/pending with its best
+figure. A cheaper clock now needs fewer devices evaluated at every iteration (the stage
+decoders hold 522 of the 1944 MOS, the clock generator's flip-flops 216) or fewer gates in
+sequence on each edge; both change circuits whose timing the correction logic of the next
+issue is built against (capture edges, decision-register hold), so they are planned with
+it and reviewed with it.

@@ -67,8 +67,33 @@ output common mode fell to 0.28 V in ``ota_step`` at the slow corner (error 2.1 
 58.7 dB at -0.37 V. Sources of 90u/1u (the replica 11.25u, so it stays one eighth of a
 half) give 60.15 dB there, and ``ota_step`` at slow stays at 0.099 % (``signoff sim
 signoff/dunpac.toml ota_ac --corner fast``, row ota_swing_gain_low_supply, and ota_step
-at slow, schematic). Drawn and extracted, the OTA gives 59.90 dB there, so the row stays
-open in signoff/pending. Figures are in the design review, case D1.
+at slow, schematic). Drawn and extracted, the OTA gave 59.90 dB there, read at an
+operating point whose output common mode was 23 mV off the circuit's (the next note,
+where the row is met). Figures are in the design review, case D1.
+
+Operating point with the output common mode off
+------------------------------------------------
+The AC runs of ``ota_ac``, ``sah_ac`` and ``ota_loop`` held the CMFB control node at the
+voltage that the switched transient left, and the summing nodes so that the differential
+output stayed where it was. The output common mode was left to the operating point, and
+the outputs' common-mode resistance (a cascoded NMOS against a 1u PMOS) is so high that a
+control voltage equal to the transient's within 0.1 mV put it elsewhere. The benches
+printed the departure (``op_cm_shift_mv``) and no row judged it: in the clean-clone CI run
+of commit a147832 it was 10 to 67 mV in ``ota_ac`` and 52 to 75 mV in ``sah_ac`` over the
+corners and residues, and 45 to 111 mV in ``sah_ac`` at the crossings. At ff, 85 C,
+1.08 V and a residue of -0.37 V it was 22.9 mV with the extracted OTA (6.5 mV on its
+schematic): the low output sat at 0.335 V in place of 0.358 V, its NMOS cascode had
+0.155 V across it, and the gain read 59.90 dB at a point the circuit is not at. The
+control node moved by less than 0.1 mV over the last clock of the transient, so the
+transient's point is settled. The DC path of the control node now adds ten times the departure of the
+output common mode from the transient's, so the AC operating point holds both the
+differential output and the common mode (within 0.14 mV at every corner and residue),
+and rows ota_op_common_mode, ota_op_common_mode_low_supply and sah_op_common_mode hold
+it to 1 mV. The path is 1e12 H above DC, so the loops are measured as before. The gain
+there is 60.42 dB extracted and 60.28 dB on the schematic (``signoff sim
+signoff/dunpac.toml ota_ac --corner fast --at vdd=1.08 --at residue=-0.37,0.37``, with and
+without ``--schematic``), so row ota_swing_gain_low_supply is met, by 0.42 dB. This is
+the third attempt at that row; the circuit is the one of the second.
 
 Sample-and-hold loop short of margin
 ------------------------------------
