@@ -237,8 +237,8 @@ another run.
      - ``ota_ac`` at residues of -0.37 and +0.37 V (row ota_swing_gain), also at
        ``--corner fast --at vdd=1.08`` and ``--corner slow --at temp=85``;
        ``sah_hold`` at nine inputs over +-0.5 V (row sah_linearity)
-     - 66.97 dB at tt, 67.89 dB at slow, 61.69 dB at fast (limit 60). At ss, 85 C,
-       1.08 V 62.30 dB (crossings). At ff, 85 C, 1.08 V the 60u PMOS sources left
+     - 67.28 dB at tt, 67.51 dB at slow, 62.81 dB at fast (limit 60). At ss, 85 C,
+       1.08 V 62.44 dB (crossings). At ff, 85 C, 1.08 V the 60u PMOS sources left
        saturation on the high side (58.75 dB on the schematic); at 90u it read 60.15 dB on
        the schematic and 59.90 dB extracted, at an operating point whose output common
        mode lay 23 mV below the transient's (D8). Held there, the extracted OTA gives
@@ -254,8 +254,8 @@ another run.
        could not reach 60 deg.
      - ``sah_ac`` (row sah_phase_margin); ``sah_hold``, full-scale step read at 16 ns
        against the end of a 200 ns hold (row sah_settling, slow and fast)
-     - 75.3, 76.2 and 70.8 deg at tt, slow and fast (limit 60). Step error 0.0028 % at
-       slow and 0.0038 % at fast (limit 0.2 %). The MDAC keeps 87.2, 87.4 and 85.8 deg;
+     - 73.9, 73.1 and 70.3 deg at tt, slow and fast (limit 60). Step error 0.0028 % at
+       slow and 0.0038 % at fast (limit 0.2 %). The MDAC keeps 86.6, 85.8 and 85.6 deg;
        its settling error is 0.0134, 0.1268 and 0.0077 % in ``stage_settle``.
    * - D3
      - ``stage_settle`` took the final residue from three readings at 14, 15 and 16 ns
@@ -277,8 +277,8 @@ another run.
        into (-180, 180].
      - ``ota_ac`` at residues of -0.5 and +0.5 V (row ota_swing_phase_margin, at most
        180 deg), which prints the unwrapped value beside the margin
-     - At +0.5 V on the fast corner the unwrapped value is 444.6 deg and the margin
-       84.6 deg. The margins at +-0.5 V lie between 84.6 and 87.9 deg.
+     - At +0.5 V on the fast corner the unwrapped value is 444.9 deg and the margin
+       84.9 deg. The margins at +-0.5 V lie between 84.9 and 88.0 deg.
    * - D5
      - A power-up with PD low leaves the release synchroniser, the window and VALID
        counters and the bias kick latch in whatever state they wake in.

@@ -198,8 +198,8 @@ schematics 275.2 s (25994 against 26484 iterations), 11 % more for the same work
 Newton tolerances were measured once more on that deck: abstol = 1e-10 saved 1.2 % of
 the iterations and abstol = 1e-10 with vntol = 1e-5 saved 2.9 %, so neither was kept.
 
-The convert run at slow then took 2967 s (49.5 min) in the clean-clone CI run that the
-README gives, with eight runs on the machine for its first 32 minutes, against 2203 s
+The convert run at slow then took 2967 s (49.5 min) in the clean-clone CI run of commit
+a147832, with eight runs on the machine for its first 32 minutes, against 2203 s
 (36.7 min) for the same deck (193936 iterations, 43349 time points in both) earlier the
 same day with two to five runs on the machine. The machine's own speed moved over the
 day: the 25-clock deck at slow took 295 s with five runs on the machine at 18:48,
@@ -279,8 +279,11 @@ What the runs show:
   20 ps. A clock without breakpoints (tanh edges of the same rise time through the same
   50 ohm) stopped at the first edges after release, so the pulse source stays.
 
-The convert run at slow therefore stays over the 40 minutes planned for it in the
-clean-clone CI, after three recorded attempts: the lean registers, the single counter and
+In the clean-clone CI run of commit b4eefb5, which the README gives, the same deck
+(193936 iterations, 43349 time points) took 3524 s (58.7 min), and every other bench of
+that run took 1.1 to 1.9 times as long as in the run of a147832. The convert run at slow
+therefore stays over the 40 minutes planned for it in the clean-clone CI, after three
+recorded attempts: the lean registers, the single counter and
 KLU (kept, 1.26 times at slow); integration method, maximum step and Newton tolerances
 (not kept); and the time-point analysis above. It stands in signoff/pending with its best
 figure. A cheaper clock now needs fewer devices evaluated at every iteration (the stage

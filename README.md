@@ -16,7 +16,7 @@ A bottom-plate sample-and-hold feeds six identical 1.5-bit flip-around MDAC stag
 ## Results
 
 Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, on this 8-core machine
-(commit a147832). Every configuration in `signoff/` was run; the verdicts were SIGNOFF PASS for each of the five drawn cells (nswitch, tgate, mdac_caps, comparator, ota) and SIGNOFF OPEN for dunpac, and `.ci/run` exited 0.
+(commit b4eefb5). Every configuration in `signoff/` was run; the verdicts were SIGNOFF PASS for each of the five drawn cells (nswitch, tgate, mdac_caps, comparator, ota) and SIGNOFF OPEN for dunpac, and `.ci/run` exited 0.
 The table below is printed by `python3 tools/results_table.py build/signoff/dunpac` from
 that run's folder, and lists every row of `signoff/dunpac.toml` with its figure at each
 corner (and at each `at` point or as the statistic of its mismatch samples).
@@ -38,9 +38,9 @@ schematic of a drawn cell.
 | convert_typical_span | at least 90, at most 102 | tt: 95 | codes | schematic | pass |
 | convert | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
 | convert_span | at least 90, at most 102 | tt: 95; slow: 95; fast: 95 | codes | schematic | pass |
-| ota_dc_gain | at least 60 | tt: 68.7; slow: 69.13; fast: 65.84 | dB | schematic | pass |
-| ota_phase_margin | at least 60 | tt: 87.15; slow: 87.35; fast: 85.84 | deg | schematic | pass |
-| cmfb_phase_margin | at least 45 | tt: 82.7; slow: 82.3; fast: 83.37 | deg | schematic | pass |
+| ota_dc_gain | at least 60 | tt: 68.62; slow: 68.99; fast: 66.15 | dB | schematic | pass |
+| ota_phase_margin | at least 60 | tt: 86.55; slow: 85.82; fast: 85.62 | deg | schematic | pass |
+| cmfb_phase_margin | at least 45 | tt: 82.69; slow: 82; fast: 82.97 | deg | schematic | pass |
 | stage_settling | at most 0.2 | tt: 0.0134; slow: 0.1268; fast: 0.0077 | % | schematic | pass |
 | comparator_offset | at least -60, at most 60 | tt, 3sigma of 40 samples: -21.18; tt, 3sigma of 40 samples: 18.61 | mV | schematic | pass |
 | active_power | at most 9 | tt: 6.077 | mW | schematic | pass |
@@ -62,12 +62,15 @@ schematic of a drawn cell.
 | comparator_decision | at most 0.8 | tt: 0.5064; slow: 0.7507; fast: 0.4029 | ns | schematic | pass |
 | bias_ready_order | at most 0 | tt: 0; slow: 0; fast: 0 | flags | schematic | pass |
 | summing_line | at least 0.24, at most 0.26 | tt: 0.2489; slow: 0.249; fast: 0.2488 | V | schematic | pass |
-| ota_swing_gain | at least 60 | tt residue=-0.37: 66.98; tt residue=0.37: 66.97; slow residue=-0.37: 67.9; slow residue=0.37: 67.89; fast residue=-0.37: 61.7; fast residue=0.37: 61.69 | dB | schematic | pass |
-| ota_swing_phase_margin | at least 60, at most 180 | tt residue=-0.5: 86.9; tt residue=0.5: 86.28; slow residue=-0.5: 87.9; slow residue=0.5: 86.93; fast residue=-0.5: 87.36; fast residue=0.5: 84.64 | deg | schematic | pass |
-| sah_phase_margin | at least 60 | tt: 75.26; slow: 76.23; fast: 70.8 | deg | schematic | pass |
+| ota_swing_gain | at least 60 | tt residue=-0.37: 67.28; tt residue=0.37: 67.28; slow residue=-0.37: 67.52; slow residue=0.37: 67.51; fast residue=-0.37: 62.81; fast residue=0.37: 62.81 | dB | schematic | pass |
+| ota_swing_phase_margin | at least 60, at most 180 | tt residue=-0.5: 86.77; tt residue=0.5: 86.63; slow residue=-0.5: 87.82; slow residue=0.5: 87.95; fast residue=-0.5: 87.04; fast residue=0.5: 84.93 | deg | schematic | pass |
+| sah_phase_margin | at least 60 | tt: 73.94; slow: 73.08; fast: 70.3 | deg | schematic | pass |
 | sah_settling | at most 0.2 | slow: 0.0028; fast: 0.0038 | % | schematic | pass |
 | sah_linearity | at most 1 | tt: 0.0288; slow: 0.0229; fast: 0.0603 | mV | schematic | pass |
-| ota_swing_gain_low_supply | at least 60 | fast residue=-0.37 vdd=1.08: 59.9; fast residue=0.37 vdd=1.08: 59.9 | dB | schematic | open (signoff/pending) |
+| ota_swing_gain_low_supply | at least 60 | fast residue=-0.37 vdd=1.08: 60.42; fast residue=0.37 vdd=1.08: 60.42 | dB | schematic | pass |
+| ota_op_common_mode | at most 1 | tt residue=-0.37: 0.09855; tt residue=0.37: 0.09812; slow residue=-0.37: 0.1003; slow residue=0.37: 0.0996; fast residue=-0.37: 0.08967; fast residue=0.37: 0.08987 | mV | schematic | pass |
+| ota_op_common_mode_low_supply | at most 1 | fast residue=-0.37 vdd=1.08: 0.09377; fast residue=0.37 vdd=1.08: 0.09474 | mV | schematic | pass |
+| sah_op_common_mode | at most 1 | tt: 0.1316; slow: 0.08843; fast: 0.1267 | mV | schematic | pass |
 | model_sndr |  | not measured |  |  | open (signoff/pending) |
 | model_agreement |  | not measured |  |  | open (signoff/pending) |
 | logic_mismatches |  | not measured |  |  | open (signoff/pending) |
@@ -88,7 +91,7 @@ The same run judged each drawn cell in its own configuration:
 | tgate | 82.37 | 7.21 | clean | 2 devices, 6 ports match | switch_on_resistance: 1355 ohm at slow (at most 2000) |
 | mdac_caps | 3955.71 | 134.18 | clean | 8 devices, 6 ports match | mdac_ratio: 0.035 / 0.032 / 0.039 % (at most 0.15) |
 | comparator | 660.40 | 34.45 | clean | 21 devices, 9 ports match | comparator_balance: -2.72 / -3.02 / -2.84 mV (within 10) |
-| ota | 4496.94 | 443.99 | clean | 59 devices, 19 ports match | ota_loop_phase_margin: 86.3 / 94.0 / 79.5 deg (at least 60) |
+| ota | 4496.94 | 443.99 | clean | 59 devices, 19 ports match | ota_loop_phase_margin: 85.7 / 92.3 / 79.4 deg (at least 60) |
 
 The layout is drawn by `layout/first_stage.py` (the design note "Layout of the first stage" has the matching of each
 cell and the pictures). One copy of each cell adds up to 9203.6 um2, and the cells of
@@ -109,35 +112,38 @@ were busy for most of the run, so they are close to CPU time.
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| convert | 3 | 2967 | 8824 |
-| powerup | 3 | 735 | 2131 |
-| wake_third | 3 | 658 | 1770 |
-| wake | 3 | 427 | 1267 |
-| sah_hold | 3 | 345 | 1005 |
-| power | 1 | 282 | 282 |
-| stage_settle | 3 | 273 | 810 |
-| sleep | 1 | 223 | 223 |
-| ota_ac | 17 | 56 | 740 |
-| sah_ac | 3 | 43 | 127 |
-| comparator_speed | 3 | 39 | 110 |
-| comparator_offset | 80 | 28 | 1479 |
-| bias_startup | 3 | 8 | 22 |
-| tgate_sh_ron | 1 | 0 | 0 |
+| convert | 3 | 3524 | 10460 |
+| powerup | 3 | 780 | 2310 |
+| wake_third | 3 | 747 | 2215 |
+| wake | 3 | 736 | 2182 |
+| stage_settle | 3 | 525 | 1520 |
+| power | 1 | 484 | 484 |
+| sah_hold | 3 | 380 | 1072 |
+| sleep | 1 | 376 | 376 |
+| ota_ac | 17 | 61 | 823 |
+| sah_ac | 3 | 41 | 111 |
+| comparator_speed | 3 | 37 | 107 |
+| comparator_offset | 80 | 33 | 1863 |
+| bias_startup | 3 | 14 | 39 |
 | tgate_ron | 1 | 0 | 0 |
+| tgate_sh_ron | 1 | 0 | 0 |
 
-The whole of `.ci/run` took 3042 s (50 min 42 s), under the 75 minutes allowed and over
-the aim of 30. The dunpac configuration took 2969 s, set by the convert run at the slow
-corner: 2967 s (49.5 min) for 170 clocks, 193936 Newton iterations and 43349 time points.
-That is over the 40 minutes planned for it. The same deck, with the same iterations and
-time points, took 2203 s (36.7 min) earlier that day with two to five other runs on the
-machine. The machine's speed moved by 1.4 times over the day: the first 25 clocks of the
-ramp at slow took 303 s with two runs on the machine (19:06), 500 s with eight (20:35)
-and 430 s alone (20:56). The CI run had eight runs at once for its first 32 minutes.
-The design note on simulation time gives where a clock's time goes, what was tried, and
-the levers left (a stage decoder with fewer devices, a shorter clock edge chain). Each bench's
-time-out is at least 1.5 times its longest run above: 75 minutes for convert (1.52 times),
-30 minutes for the other whole-converter benches, stage_settle and sah_hold (2.4 times or
-more), and signoff's default of 30 minutes for the short ones (56 s at most).
+The whole of `.ci/run` took 3650 s (60 min 50 s), under the 75 minutes allowed and over
+the aim of 30. The dunpac configuration took 3527 s, set by the convert runs: 3524 s
+(58.7 min) at slow for 170 clocks, 193936 Newton iterations and 43349 time points. That is
+over the 40 minutes planned for it, and the item stands in `signoff/pending`
+(convert_time_slow). The same deck, with the same iterations and time points, took
+2967 s in the CI run of commit a147832 earlier that day and 2203 s with two to five other
+runs on the machine before that: this machine's speed moved by 1.6 times over the day for
+the same work, and every bench of this run took longer than in that one (wake 736 against
+427 s, stage_settle 525 against 273 s). The design note on simulation time gives where a
+clock's time goes and the three attempts at a cheaper clock: the points follow the number
+of gates switching in sequence on each clock edge, not their speed, so the levers left are
+fewer devices or fewer gates in sequence, changes of circuits that the correction logic is
+built against. Each bench's time-out is at least 1.5 times its longest run above: 90
+minutes for convert (1.53 times), 30 minutes for the other whole-converter benches,
+stage_settle and sah_hold (2.3 times or more), and signoff's default of 30 minutes for the
+short ones (61 s at most).
 
 ## Use
 
