@@ -106,7 +106,8 @@ lctrldc xdut.ctrl ctrldc 1u
 rctrldc ctrldc ctrlset 1e15
 * The control node is held at the transient's settled value, corrected at DC so that the
 * output common mode stays where the transient left it: the outputs' common-mode
-* resistance is so high that the bare control voltage let it move by 10 to 75 mV.
+* resistance is so high that the bare control voltage let it move by 10 to 75 mV in ota_ac
+* and sah_ac. This bench prints no common-mode figure of its own.
 vctrlref ctrlref 0 0.6
 vcmset cmset 0 0.55
 bctrlset ctrlset 0 v = v(ctrlref) + 10*((v(outp) + v(outn))/2 - v(cmset))

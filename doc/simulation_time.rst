@@ -264,11 +264,11 @@ What the runs show:
   sequence would. One clock at slow, written out point by point, has about 75 accepted
   points in the 3.8 ns after each clock edge, at steps of 30 to 100 ps, and the chain
   from the pin to the last line driver holds about 25 transitions in sequence on each
-  edge (receiver, clock gate, non-overlap nor, early buffers, lead delay, late buffers,
+  edge, counted by reading the netlist (receiver, clock gate, non-overlap nor, early buffers, lead delay, late buffers,
   line driver, then the same for the other phase, and the deadline delay and its
   driver): about 3 points a transition. A generator with the same non-overlap, early
-  lead and deadline needs most of those stages, so a redesign would save a fifth of the
-  clock generator's points at best, and the stages' own events (comparators, DAC
+  lead and deadline needs most of those stages, so a redesign would save, by that count,
+  about a fifth of the clock generator's points at best (an estimate, not run), and the stages' own events (comparators, DAC
   selects) fall in the same window.
 - trtol = 10 takes 12 % fewer points and 10 % fewer iterations, less than half of what
   the plan needs, and it loosens the accuracy the yardstick above holds, so it was not
@@ -277,7 +277,8 @@ What the runs show:
   never further.
 - The four corners of each clock pulse are breakpoints, where the step restarts at 5 to
   20 ps. A clock without breakpoints (tanh edges of the same rise time through the same
-  50 ohm) stopped at the first edges after release, so the pulse source stays.
+  50 ohm) stopped at 269.8 ns, the fifth falling edge after release, so the pulse source
+  stays.
 
 In the clean-clone CI run of commit b4eefb5, which the README gives, the same deck
 (193936 iterations, 43349 time points) took 3524 s (58.7 min), and every other bench of

@@ -42,6 +42,15 @@ class ResultsTableTest(unittest.TestCase):
         self.assertEqual(lines[2], "| convert | 2 | 120 | 150 |")
         self.assertEqual(lines[3], "| wake | 1 | 60 | 60 |")
 
+    def test_garbled_stretch_note_fails(self):
+        report = os.path.join(self.folder, "report.json")
+        with open(report) as handle:
+            text = handle.read()
+        with open(report, "w") as handle:
+            handle.write(text.replace("stretch row wake_stretch, missed", "stretch row wake_stretch, skipped"))
+        with self.assertRaises(ValueError):
+            results_table.results(self.folder)
+
     def test_missing_values_fail(self):
         os.remove(os.path.join(self.folder, "spec", "values.csv"))
         with self.assertRaises(OSError):

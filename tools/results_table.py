@@ -36,6 +36,8 @@ def read_verdicts(folder):
         verdicts[item["name"]] = (status, match.group(1) if match else "")
     for note in spec.get("notes", []):
         stretch = STRETCH.match(note)
+        if note.startswith("stretch row") and not stretch:
+            raise ValueError(f"stretch note not understood: {note}")
         if stretch:
             match = LIMIT.search(note)
             verdicts[stretch.group(1)] = (f"stretch, {stretch.group(2)}", match.group(1) if match else "")

@@ -89,7 +89,9 @@ transient's point is settled. The DC path of the control node now adds ten times
 output common mode from the transient's, so the AC operating point holds both the
 differential output and the common mode (within 0.14 mV at every corner and residue),
 and rows ota_op_common_mode, ota_op_common_mode_low_supply and sah_op_common_mode hold
-it to 1 mV. The path is 1e12 H above DC, so the loops are measured as before. The gain
+it to 1 mV. ``ota_loop`` (the drawn OTA's own configuration) takes the same correction
+but prints no common-mode figure, so no row judges it there. The path is 1e12 H above
+DC, so the loops are measured as before. The gain
 there is 60.42 dB extracted and 60.28 dB on the schematic (``signoff sim
 signoff/dunpac.toml ota_ac --corner fast --at vdd=1.08 --at residue=-0.37,0.37``, with and
 without ``--schematic``), so row ota_swing_gain_low_supply is met, by 0.42 dB. This is
