@@ -11,7 +11,7 @@ vready readys 0 pwl(0 0 300n 0 300.2n {vdd})
 rready readys ready 50
 
 xdut clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
-+ wake wakeb valid pdl pdbl vdd 0 clockgen
++ wake wakeb valid dclk pdl pdbl vdd 0 clockgen
 
 * LINE LOADS
 * switch gates per line and about 0.1 pF of wiring on each long line

@@ -30,5 +30,4 @@ rclk clks clk 50
 rinp inps vinp 50
 rinn inns vinn 50
 
-xdut vinp vinn vrefp vrefn vcm clk pd valid b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n
-+ f1 f2 f3 vdda 0 vddd 0 dunpac
+xdut vinp vinn vrefp vrefn vcm clk pd valid d7 d6 d5 d4 d3 d2 d1 d0 vdda 0 vddd 0 dunpac

@@ -38,7 +38,7 @@ xbias vbp vbn ready pdl pdbl vdda 0 bias
 xvcmi vcmi vrefn pdbl 0 vcmi_gen
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 pdbl vdda 0 ladder
 xclk clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
-+ wake wakeb valid pdl pdbl vdda 0 clockgen
++ wake wakeb valid dclk pdl pdbl vdda 0 clockgen
 
 * sample-and-hold loaded by stage 1
 xsah vinp vinn s0p s0n vcm vcmi vbp vbn ph1 ph1b ph2 ph2b sum1 rst1 rst1b

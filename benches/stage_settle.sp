@@ -39,7 +39,7 @@ xbias vbp vbn ready pdl pdbl vdda 0 bias
 xvcmi vcmi vrefn pdbl 0 vcmi_gen
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 pdbl vdda 0 ladder
 xclk clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
-+ wake wakeb valid pdl pdbl vdda 0 clockgen
++ wake wakeb valid dclk pdl pdbl vdda 0 clockgen
 
 * stage 1 loaded by stage 2
 xst1 vinp vinn s1p s1n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph2 ph2b ph1 ph1b

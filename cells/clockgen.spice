@@ -1,6 +1,6 @@
 * clock generator: pin gate, release synchroniser, phases, wake window
 .subckt clockgen clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b
-+ cmp1 cmp2 dl1 dl2 wake wakeb valid pdl pdbl vdd vss
++ cmp1 cmp2 dl1 dl2 wake wakeb valid dclk pdl pdbl vdd vss
 
 * POWER-DOWN LINES
 xpd1 pdbl pd vdd vss sg13g2_inv_4
@@ -18,6 +18,10 @@ xsy2 run runn clkr sync1 pdbl vdd vss register
 * only the receiver, the synchroniser and this gate see the running clock in power-down
 xcg gclk clkr run vdd vss sg13g2_lgcp_1
 xgn gclkn gclk vdd vss sg13g2_inv_2
+
+* LOGIC CLOCK
+* the correction logic sees the gated clock only, so it is stopped in power-down
+xdc dclk gclk vdd vss sg13g2_buf_2
 
 * NON-OVERLAPPING PHASES
 * phase 1 while the clock is high; each phase waits for the other's late edge

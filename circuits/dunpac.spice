@@ -1,7 +1,7 @@
-* DUNPAC top level: sample-and-hold, six 1.5-bit stages, 2-bit flash, bias and clocks
-* D[7:0] is formed from the stage bits by the correction logic
-.subckt dunpac vinp vinn vrefp vrefn vcm clk pd valid
-+ b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 vdda vssa vddd vssd
+* DUNPAC top level: sample-and-hold, six 1.5-bit stages, 2-bit flash, bias, clocks and
+* the correction logic on VDDD
+.subckt dunpac vinp vinn vrefp vrefn vcm clk pd valid d7 d6 d5 d4 d3 d2 d1 d0
++ vdda vssa vddd vssd
 
 * BIAS AND REFERENCES
 xbias vbp vbn ready pdl pdbl vdda vssa bias
@@ -17,7 +17,7 @@ xdecvcm vcm vssa cap_cmim w=36.5u l=36.5u
 
 * CLOCKS
 xclk clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
-+ wake wakeb valid pdl pdbl vdda vssa clockgen
++ wake wakeb valid dclk pdl pdbl vdda vssa clockgen
 
 * SAMPLE-AND-HOLD, SAMPLING IN PHASE 1
 xsah vinp vinn s0p s0n vcm vcmi vbp vbn ph1 ph1b ph2 ph2b sum1 rst1 rst1b
@@ -40,6 +40,11 @@ xst6 s5p s5n s6p s6n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph1 ph1b ph2 ph2b
 
 * FLASH, LATCHED AT THE END OF STAGE 6'S AMPLIFY PHASE
 xfl s6p s6n t2 t4 t6 cmp2 dl2 pdbl f1 f2 f3 vdda vssa flash
+
+* CORRECTION LOGIC
+* held in reset while PD is high, with its clock stopped at the clock gate
+xlogic dclk pdl b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3
++ d7 d6 d5 d4 d3 d2 d1 d0 vddd vssd correction
 
 * LINE ESTIMATES
 * about 0.1 pF of wiring on each line that crosses the macro
