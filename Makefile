@@ -7,7 +7,7 @@ CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
 BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step sah_ac sah_hold \
 	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
-.PHONY: all convert test unit pending layout extracted pictures signoff crossings clean
+.PHONY: all convert test unit pending layout extracted netlist flow pictures signoff crossings clean
 
 all: unit
 
@@ -18,7 +18,7 @@ convert: extracted
 	@cat build/signoff/dunpac.sim.convert/spec/convert/tt/codes.txt
 
 # the project's own tests, then the whole sign-off on the drawn cells
-test: unit pending extracted signoff
+test: unit pending extracted netlist signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -40,12 +40,24 @@ extracted: layout
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
+# the correction logic in kit standard cells, for the sleep and power benches
+netlist: build/logic/correction.spice
+
+build/logic/correction.spice: rtl/correction.sv flow/netlist.tcl dunpac/logic_netlist.py
+	mkdir -p build/logic
+	OUT=build/logic yosys -q -l build/logic/netlist.log -c flow/netlist.tcl
+	$(PYTHON) -m dunpac.logic_netlist build/logic/correction.json $@
+
+# the logic through the kit's stock OpenROAD flow and OpenSTA at its slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
 # small pictures of the drawn cells for the design notes
 pictures: layout
 	$(PYTHON) layout/pictures.py --gds build/gds --out doc $(DRAWN)
 
 # every configuration is run even after a failure, so CI reports them all
-signoff:
+signoff: netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # each block's shortest bench once at the crossings of the ranges, and the stage and

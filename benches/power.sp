@@ -1,5 +1,16 @@
 * power: converting a full-scale 3.1 MHz sine at 25 MS/s, every supply and reference source
 .include $ROOT/benches/converter.inc
+.include $ROOT/build/logic/correction.spice
+
+* PIN LOADS OF THE CODE
+cd7 d7 0 20f
+cd6 d6 0 20f
+cd5 d5 0 20f
+cd4 d4 0 20f
+cd3 d3 0 20f
+cd2 d2 0 20f
+cd1 d1 0 20f
+cd0 d0 0 20f
 
 vpd pds 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 rpd pds pd 50
@@ -20,7 +31,8 @@ meas tran pddd_avg avg pddd from=600n to=1000n
 meas tran prefs_avg avg prefs from=600n to=1000n
 let active_mw = 1000*(pdda_avg + pddd_avg + prefs_avg)
 let vdda_mw = 1000*pdda_avg
+let vddd_mw = 1000*pddd_avg
 let references_mw = 1000*prefs_avg
-print active_mw vdda_mw references_mw
+print active_mw vdda_mw vddd_mw references_mw
 .endc
 .end

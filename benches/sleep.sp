@@ -1,5 +1,16 @@
 * sleep: power-down current from every supply and reference source, clock running
 .include $ROOT/benches/converter.inc
+.include $ROOT/build/logic/correction.spice
+
+* PIN LOADS OF THE CODE
+cd7 d7 0 20f
+cd6 d6 0 20f
+cd5 d5 0 20f
+cd4 d4 0 20f
+cd3 d3 0 20f
+cd2 d2 0 20f
+cd1 d1 0 20f
+cd0 d0 0 20f
 
 vpd pds 0 {vdd}
 rpd pds pd 50
