@@ -203,9 +203,9 @@ from a copy of the same tree in which ``correction`` holds only a 1 GOhm resisto
 on each output, run side by side in the same way. The earlier CI run
 (commit b4eefb5) took 376 s and 484 s for the two benches, without the logic.
 
-The logic's power-down leakage at 85 C on the fast corner is 0.97 uA, within
-its 1.0 uA line of the leakage budget, and its switching at tt costs 37 uW. The
-time cost is large. The power run has nearly the same time points with and
+The logic's power-down leakage at 85 C on the fast corner is 0.97 uA, against
+1.0 uA planned for it in the power-down budget, and its switching at tt costs
+37 uW, against 0.3 mW planned. The time cost is large. The power run has nearly the same time points with and
 without the logic (4598 and 4556), so the 1.84 times longer run (1.87 times for
 sleep) comes from evaluating the logic's 1534 devices beside the converter's
 1948 at every point.
