@@ -160,13 +160,17 @@ tree.
 Netlist for the sleep and power benches
 ---------------------------------------
 ``make netlist`` runs Yosys (flow/netlist.tcl) on rtl/correction.sv with the
-kit's typical Liberty, maps constants to the tie cells and leaves out the cells
-that the flow does not use. dunpac.logic_netlist then writes
+kit's typical Liberty, ties any constant to the kit's tie cells as the flow does
+(this RTL has none) and leaves out the cells that the flow does not use. dunpac.logic_netlist then writes
 build/logic/correction.spice, the subcircuit ``correction`` in the port order of
 the top level, with each kit cell in the port order of the kit's SPICE. signoff
 supplies every sg13g2 cell at transistor level. The netlist has 81 cells
 (40 sg13g2_dfrbpq_1, 2360.5 um2) and 1534 MOS devices. It has no clock tree or
 repair buffers, so the rst and clock inverters drive 40 and 20 pins.
+
+The netlist was checked once by hand in ngspice at tt, alone, with fixed stage
+bits (digits 2 0 2 1 0 2 and a flash count of 2). After five clocks D read 174,
+the code that the RTL gives. That deck is not part of the project.
 
 Both benches include the file (a missing file stops the run), load each D
 output with 20 fF, and hold the logic on VDDD.
