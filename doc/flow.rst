@@ -169,7 +169,7 @@ supplies every sg13g2 cell at transistor level. The netlist has 81 cells
 repair buffers, so the rst and clock inverters drive 40 and 20 pins.
 
 The netlist was checked once by hand in ngspice at tt, alone, with fixed stage
-bits (digits 2 0 2 1 0 2 and a flash count of 2). After five clocks D read 174,
+bits (digits 2 0 2 1 0 2 and a flash count of 2). Eight clocks after reset D read 174,
 the code that the RTL gives. That deck is not part of the project.
 
 Both benches include the file (a missing file stops the run), load each D
