@@ -1,0 +1,133 @@
+"""The datasheet's plots, from the folder of one signoff run."""
+
+import argparse
+import csv
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from dunpac.correction import OUTPUT_COLUMNS  # noqa: E402
+from dunpac.records import RecordError, read_record  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+RELEASE_NS = 100.0  # power-down release in the wake bench
+WIDTH_IN, HEIGHT_IN, DPI = 6.0, 3.0, 110
+
+
+def read_codes(path):
+    """(out_ns, code, valid) columns of a wake run's codes.txt."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise RecordError(f"{path} holds no codes")
+    try:
+        out_ns = np.array([float(row[0]) for row in rows])
+        codes = np.array([int(row[1]) for row in rows])
+        valid = np.array([int(row[-1]) for row in rows])
+    except (ValueError, IndexError) as error:
+        raise RecordError(f"{path} has a line that is not 'out_ns code reference valid': {error}") from error
+    return out_ns, codes, valid
+
+
+def wake_codes(run, out):
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    for corner, marker in zip(CORNERS, ("o", "s", "^")):
+        out_ns, codes, valid = read_codes(os.path.join(run, "spec", "wake", corner, "codes.txt"))
+        axes.plot(out_ns, codes, marker=marker, markersize=4, linewidth=0.8, label=corner)
+        axes.axvline(out_ns[np.argmax(valid)], color=axes.lines[-1].get_color(), linestyle=":", linewidth=0.8)
+    settled = codes[-1]
+    axes.axhspan(settled - 1, settled + 1, color="0.85", label="settled code +-1 LSB")
+    axes.axvline(1000, color="k", linewidth=0.8)
+    axes.set_xlabel("time after power-down release, ns")
+    axes.set_ylabel("D[7:0]")
+    axes.set_xlim(0, 1400)
+    axes.set_title("wake-up, DC input at three-quarter scale (transistors; dotted: VALID rises)", fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def timing(run, out, corner="tt"):
+    record = read_record(os.path.join(run, "spec", "wake", corner, "wake.txt"), ["valid"] + OUTPUT_COLUMNS)
+    time_ns = record["time"] * 1e9
+    supply = float(np.max(record["valid"]))
+    if supply <= 0:
+        raise RecordError("VALID never rises in the record")
+    bits = np.array([record[name] > supply / 2 for name in OUTPUT_COLUMNS])
+    code = sum(bits[position].astype(int) << (len(OUTPUT_COLUMNS) - 1 - position)
+               for position in range(len(OUTPUT_COLUMNS)))
+
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 1.9), dpi=DPI)
+    lanes = {"PD": 2.0, "D[7:0]": 1.0, "VALID": 0.0}
+    axes.step([0, RELEASE_NS, time_ns[-1]], [lanes["PD"] + 0.7, lanes["PD"], lanes["PD"]], where="post", color="k")
+    axes.plot(time_ns, lanes["VALID"] + 0.7 * (record["valid"] / supply), color="k")
+
+    end_ns = min(time_ns[-1], 1000.0)
+    changes = np.nonzero(np.diff(code))[0] + 1
+    edges = np.concatenate(([0], changes, [code.size - 1]))
+    for start, stop in zip(edges[:-1], edges[1:]):
+        left, right = time_ns[start], min(time_ns[stop], end_ns)
+        if left >= end_ns:
+            break
+        base = lanes["D[7:0]"]
+        axes.plot([left, right], [base, base], color="k", linewidth=0.8)
+        axes.plot([left, right], [base + 0.7, base + 0.7], color="k", linewidth=0.8)
+        axes.plot([left, left], [base, base + 0.7], color="k", linewidth=0.8)
+        if right - left > 25:
+            axes.text((left + right) / 2, base + 0.35, str(code[start]), ha="center", va="center", fontsize=7)
+    axes.set_yticks([value + 0.35 for value in lanes.values()], list(lanes))
+    axes.set_xlabel("time, ns (power-down released at 100 ns)")
+    axes.set_xlim(0, end_ns)
+    axes.set_ylim(-0.3, 3.0)
+    axes.set_title(f"power-down release, D[7:0] and VALID at {corner} (transistors, logic in d_cosim)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def read_columns(path):
+    """{name: array} of a CSV file with a header line."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise RecordError(f"{path} holds no rows")
+    try:
+        return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"{path} has a field that is not a number: {error}") from error
+
+
+PLOTS = {"wake": (wake_codes, "datasheet_wake.png"), "timing": (timing, "datasheet_timing.png")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="signoff run folder, for example build/signoff/dunpac")
+    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("plots", nargs="*", default=list(PLOTS), help="which plots")
+    options = parser.parse_args(argv)
+    for name in options.plots:
+        function, file_name = PLOTS[name]
+        function(options.run, os.path.join(options.out, file_name))
+        print(f"wrote {os.path.join(options.out, file_name)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, KeyError) as error:
+        print(f"datasheet plots: {error}", file=sys.stderr)
+        sys.exit(1)
