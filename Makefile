@@ -7,18 +7,18 @@ CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
 BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step sah_ac sah_hold \
 	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
-.PHONY: all convert test unit pending layout extracted pictures signoff crossings clean
+.PHONY: all convert test unit pending logic layout extracted pictures signoff crossings clean
 
 all: unit
 
 # main job: the converter turns the ramp into codes at the typical corner
-convert: extracted
+convert: extracted logic
 	signoff sim $(CONFIG) convert --corner tt -j 1 --samples 0
-	@echo "codes (sampled_ns code decisions flash):"
+	@echo "codes (sampled_ns code reference decisions flash):"
 	@cat build/signoff/dunpac.sim.convert/spec/convert/tt/codes.txt
 
 # the project's own tests, then the whole sign-off on the drawn cells
-test: unit pending extracted signoff
+test: unit pending extracted logic signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -27,6 +27,13 @@ unit:
 pending:
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^[[:space:]]*$$/d' signoff/pending
+
+# the correction RTL compiled for d_cosim, which the whole-converter decks load
+logic: build/logic/correction.vvp
+
+build/logic/correction.vvp: rtl/correction.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $<
 
 # GDS of the drawn cells, never committed
 layout:

@@ -1,4 +1,8 @@
 // Delay alignment and overlap-add of the six stage decisions and the flash into D[7:0].
+
+// d_cosim moves Icarus on in ticks of its time precision, whose default is 1 s
+`timescale 1ns / 1ps
+
 module correction (
     input  logic       clk,                // gated sample clock, high in phase 1
     input  logic       rst,                // power-down, asynchronous
