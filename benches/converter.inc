@@ -31,3 +31,14 @@ rinp inps vinp 50
 rinn inns vinn 50
 
 xdut vinp vinn vrefp vrefn vcm clk pd valid d7 d6 d5 d4 d3 d2 d1 d0 vdda 0 vddd 0 dunpac
+
+* OUTPUT PIN LOADS
+cd7 d7 0 20f
+cd6 d6 0 20f
+cd5 d5 0 20f
+cd4 d4 0 20f
+cd3 d3 0 20f
+cd2 d2 0 20f
+cd1 d1 0 20f
+cd0 d0 0 20f
+cvalid valid 0 20f

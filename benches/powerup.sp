@@ -4,6 +4,7 @@
 .include $ROOT/circuits/stage.spice
 .include $ROOT/circuits/flash.spice
 .include $ROOT/circuits/dunpac.spice
+.include $ROOT/circuits/correction_cosim.spice
 
 * HOST SUPPLIES AND REFERENCES, RAMPING FROM ZERO IN 500 NS
 vdda vdda 0 pwl(0 0 500n {vdd})
@@ -31,18 +32,46 @@ vinn inns 0 pwl(0 0 500n 0.424)
 rinp inps vinp 50
 rinn inns vinn 50
 
-xdut vinp vinn vrefp vrefn vcm clk pd valid b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n
-+ f1 f2 f3 vdda 0 vddd 0 dunpac
+xdut vinp vinn vrefp vrefn vcm clk pd valid d7 d6 d5 d4 d3 d2 d1 d0 vdda 0 vddd 0 dunpac
+
+* OUTPUT PIN LOADS
+cd7 d7 0 20f
+cd6 d6 0 20f
+cd5 d5 0 20f
+cd4 d4 0 20f
+cd3 d3 0 20f
+cd2 d2 0 20f
+cd1 d1 0 20f
+cd0 d0 0 20f
+cvalid valid 0 20f
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xdut.sum1) b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid
+* XSPICE devices make ngspice tighten trtol from 7 to 1, which more than doubled the
+* time points of a whole-converter run; the bridges need no tighter step
+set xtrtol=7
+save v(xdut.sum1) v(xdut.b1p) v(xdut.b1n) v(xdut.b2p) v(xdut.b2n) v(xdut.b3p) v(xdut.b3n) v(xdut.b4p) v(xdut.b4n) v(xdut.b5p) v(xdut.b5n) v(xdut.b6p) v(xdut.b6n) v(xdut.f1) v(xdut.f2) v(xdut.f3) valid d7 d6 d5 d4 d3 d2 d1 d0
 tran 1n 2100n uic
 rusage totiter tranpoints
 linearize
 let sum1 = v(xdut.sum1)
-wrdata powerup.txt sum1 b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid
+let b1p = v(xdut.b1p)
+let b1n = v(xdut.b1n)
+let b2p = v(xdut.b2p)
+let b2n = v(xdut.b2n)
+let b3p = v(xdut.b3p)
+let b3n = v(xdut.b3n)
+let b4p = v(xdut.b4p)
+let b4n = v(xdut.b4n)
+let b5p = v(xdut.b5p)
+let b5n = v(xdut.b5n)
+let b6p = v(xdut.b6p)
+let b6n = v(xdut.b6n)
+let f1 = v(xdut.f1)
+let f2 = v(xdut.f2)
+let f3 = v(xdut.f3)
+wrdata powerup.txt sum1 b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

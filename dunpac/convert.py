@@ -1,10 +1,11 @@
-"""Post script of the convert bench: corrected codes of the ramp, their reversals and span."""
+"""Post script of the convert bench: codes of the ramp on D[7:0], their reversals and span."""
 
 import argparse
 import os
 import sys
 
-from .correction import FLASH_COLUMNS, STAGE_COLUMNS, align, reversals, span
+from .correction import (FLASH_COLUMNS, OUTPUT_COLUMNS, STAGE_COLUMNS, align, mismatches,
+                         read_outputs, reversals, span)
 from .records import RecordError, read_record
 
 
@@ -23,22 +24,27 @@ def main(argv=None):
     options = arguments(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ["SIGNOFF_VDD"])
-    record = read_record(os.path.join(folder, options.record), ["sum1"] + STAGE_COLUMNS + FLASH_COLUMNS)
+    record = read_record(os.path.join(folder, options.record),
+                         ["sum1"] + STAGE_COLUMNS + FLASH_COLUMNS + OUTPUT_COLUMNS)
     conversions = align(record, supply, options.period, options.first, options.last)
     if len(conversions) != options.conversions:
         raise RecordError(f"{len(conversions)} samples in the window, expected {options.conversions}")
 
-    codes = [conversion.code for conversion in conversions]
+    # the logic's codes are judged; the Python correction of the stage bits is the reference
+    reference = [conversion.code for conversion in conversions]
+    codes = read_outputs(record, supply, options.period, [item.sampled_at for item in conversions])
     with open(os.path.join(folder, options.codes), "w") as handle:
-        handle.write("# sampled_ns code decisions flash\n")
-        for conversion in conversions:
+        handle.write("# sampled_ns code reference decisions flash\n")
+        for conversion, code in zip(conversions, codes):
             decisions = " ".join(f"{value:+d}" for value in conversion.decisions)
-            handle.write(f"{conversion.sampled_at * 1e9:.2f} {conversion.code} {decisions} {conversion.flash}\n")
+            handle.write(f"{conversion.sampled_at * 1e9:.2f} {code} {conversion.code} {decisions} "
+                         f"{conversion.flash}\n")
 
     print(f"first_code = {codes[0]}")
     print(f"last_code = {codes[-1]}")
     print(f"reversals = {reversals(codes)}")
     print(f"span_codes = {span(codes)}")
+    print(f"code_mismatches = {mismatches(codes, reference)}")
     return 0
 
 

@@ -5,6 +5,9 @@ at the DAC deadline of its amplify phase. Its register then holds until the same
 clock later, so the decision of sample n is read a quarter clock after stage k's own
 latching instant, t_n + k T/2 + T/4, where t_n is the instant the sample-and-hold samples.
 The flash latches at t_n + 7 T/2.
+
+This is the reference for the correction logic, whose output register puts the code of
+sample n on D[7:0] at the rising clock edge t_n + 9 T/2. D is read a quarter clock later.
 """
 
 from dataclasses import dataclass
@@ -15,10 +18,12 @@ from .records import RecordError, falling_edges, logic_level, value_at
 
 STAGES = 6
 FLASH_COMPARATORS = 3
-# the corrected code of a sample leaves the output register four clocks after sampling
-OUTPUT_LATENCY = 4
+OUTPUT_BITS = 8
+OUTPUT_LATENCY = 4.5  # clocks from the sampling instant to the output register's edge
+OUTPUT_READ = OUTPUT_LATENCY + 0.25  # clocks from the sampling instant to reading D
 STAGE_COLUMNS = [f"b{stage}{side}" for stage in range(1, STAGES + 1) for side in ("p", "n")]
 FLASH_COLUMNS = [f"f{index}" for index in range(1, FLASH_COMPARATORS + 1)]
+OUTPUT_COLUMNS = [f"d{bit}" for bit in range(OUTPUT_BITS - 1, -1, -1)]  # d7 first
 
 
 @dataclass
@@ -77,6 +82,29 @@ def align(record, supply, period, first_sample, last_sample):
         conversions.append(Conversion(float(instant), tuple(decisions), count,
                                       overlap_add(decisions, count)))
     return conversions
+
+
+def output_read_at(instant, period):
+    """Instant at which D[7:0] holds the code of the sample taken at instant."""
+    return instant + OUTPUT_READ * period
+
+
+def read_outputs(record, supply, period, instants):
+    """Codes on D[7:0] of the samples taken at the given instants."""
+    codes = []
+    for instant in instants:
+        read_at = output_read_at(instant, period)
+        bits = [logic_level(value_at(record["time"], record[name], read_at), supply)
+                for name in OUTPUT_COLUMNS]
+        codes.append(sum(bit << (OUTPUT_BITS - 1 - position) for position, bit in enumerate(bits)))
+    return codes
+
+
+def mismatches(codes, reference):
+    """Number of codes that differ from the reference of the same sample."""
+    if len(codes) != len(reference):
+        raise ValueError(f"{len(codes)} codes against {len(reference)} reference codes")
+    return sum(1 for code, expected in zip(codes, reference) if code != expected)
 
 
 def reversals(codes):

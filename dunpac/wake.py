@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from .correction import FLASH_COLUMNS, OUTPUT_LATENCY, STAGE_COLUMNS, align
+from .correction import (FLASH_COLUMNS, OUTPUT_COLUMNS, OUTPUT_LATENCY, OUTPUT_READ, STAGE_COLUMNS,
+                         align, mismatches, output_read_at, read_outputs)
 from .records import RecordError, logic_level, read_record, value_at
 
 SETTLED_SAMPLES = 8  # the last codes of the record, whose median is the settled code
@@ -47,30 +48,34 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ["SIGNOFF_VDD"])
     record = read_record(os.path.join(folder, options.record),
-                         ["sum1", "valid"] + STAGE_COLUMNS + FLASH_COLUMNS)
-    last_sample = record["time"][-1] - OUTPUT_LATENCY * options.period
+                         ["sum1", "valid"] + STAGE_COLUMNS + FLASH_COLUMNS + OUTPUT_COLUMNS)
+    last_sample = record["time"][-1] - OUTPUT_READ * options.period
     conversions = align(record, supply, options.period, options.release, last_sample)
 
-    codes = [conversion.code for conversion in conversions]
-    out_times = [conversion.sampled_at + OUTPUT_LATENCY * options.period for conversion in conversions]
+    # codes from D[7:0], held against the Python correction of the stage bits
+    instants = [conversion.sampled_at for conversion in conversions]
+    codes = read_outputs(record, supply, options.period, instants)
+    out_times = [instant + OUTPUT_LATENCY * options.period for instant in instants]
     reference = settled_code(codes)
-    valid = [logic_level(value_at(record["time"], record["valid"], instant), supply)
-             for instant in out_times]
+
+    # VALID is read with the code it flags
+    valid = [logic_level(value_at(record["time"], record["valid"], output_read_at(instant, options.period)),
+                         supply) for instant in instants]
     bad_with_valid = sum(1 for code, flag in zip(codes, valid) if flag and abs(code - reference) > 1)
-    valid_codes = sum(valid)
-    if valid_codes == 0:
+    if sum(valid) == 0:
         raise RecordError("VALID never rose")
 
     with open(os.path.join(folder, options.codes), "w") as handle:
-        handle.write("# out_ns code valid\n")
-        for instant, code, flag in zip(out_times, codes, valid):
-            handle.write(f"{(instant - options.release) * 1e9:.2f} {code} {flag}\n")
+        handle.write("# out_ns code reference valid\n")
+        for instant, code, conversion, flag in zip(out_times, codes, conversions, valid):
+            handle.write(f"{(instant - options.release) * 1e9:.2f} {code} {conversion.code} {flag}\n")
 
     print(f"settled_code = {reference}")
     print(f"first_code_ns = {(out_times[0] - options.release) * 1e9:.2f}")
     print(f"valid_after_ns = {good_from(out_times, codes, reference, options.release) * 1e9:.2f}")
     print(f"valid_rise_ns = {(out_times[valid.index(1)] - options.release) * 1e9:.2f}")
     print(f"bad_codes_valid = {bad_with_valid}")
+    print(f"code_mismatches = {mismatches(codes, [conversion.code for conversion in conversions])}")
     return 0
 
 

@@ -4,9 +4,9 @@ import unittest
 
 import numpy as np
 
-from dunpac.correction import align, decision, overlap_add, reversals, span
+from dunpac.correction import (FLASH_COLUMNS, OUTPUT_COLUMNS, STAGE_COLUMNS, align, decision,
+                               mismatches, overlap_add, read_outputs, reversals, span)
 from dunpac.records import RecordError, read_record
-from dunpac.correction import FLASH_COLUMNS, STAGE_COLUMNS
 from tests.synthetic import PERIOD, SUPPLY, record_for, write_record
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -100,8 +100,57 @@ class Alignment(unittest.TestCase):
             align(record, SUPPLY, PERIOD, 0, 1)
 
 
+class Outputs(unittest.TestCase):
+    samples = Alignment.samples
+
+    def instants(self, record):
+        return [item.sampled_at for item in align(record, SUPPLY, PERIOD, 0, 1)]
+
+    def test_known_codes(self):
+        record = record_for(self.samples)
+        codes = read_outputs(record, SUPPLY, PERIOD, self.instants(record))
+        self.assertEqual(codes, [160, 128, 107, 127])
+
+    def test_reversed_bit_order_changes_codes(self):
+        record = record_for(self.samples)
+        for high, low in zip(OUTPUT_COLUMNS[:4], OUTPUT_COLUMNS[::-1][:4]):
+            record[high], record[low] = record[low], record[high]
+        codes = read_outputs(record, SUPPLY, PERIOD, self.instants(record))
+        # 160 is 10100000, so reversed it reads 00000101
+        self.assertEqual(codes[0], 5)
+
+    def test_code_a_clock_late_is_read_as_the_previous_one(self):
+        record = record_for(self.samples, output_delay=PERIOD + 0.5e-9)
+        codes = read_outputs(record, SUPPLY, PERIOD, self.instants(record))
+        self.assertEqual(codes[1:], [160, 128, 107])
+
+    def test_mid_level_bit_fails(self):
+        record = record_for(self.samples)
+        record["d4"] = np.full(record["time"].shape, SUPPLY / 2)
+        with self.assertRaises(RecordError):
+            read_outputs(record, SUPPLY, PERIOD, self.instants(record))
+
+    def test_record_ending_before_the_last_code_fails(self):
+        record = record_for(self.samples, extra_periods=3)
+        instants = [100e-9 + index * PERIOD for index in range(len(self.samples))]
+        with self.assertRaises(RecordError):
+            read_outputs(record, SUPPLY, PERIOD, instants)
+
+
+class Mismatches(unittest.TestCase):
+    def test_counts_differences_both_orders(self):
+        self.assertEqual(mismatches([160, 128, 107], [160, 128, 107]), 0)
+        self.assertEqual(mismatches([160, 129, 107], [160, 128, 107]), 1)
+        self.assertEqual(mismatches([160, 128, 107], [160, 129, 107]), 1)
+        self.assertEqual(mismatches([0, 255, 1], [255, 0, 1]), 2)
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(ValueError):
+            mismatches([160, 128], [160])
+
+
 class Records(unittest.TestCase):
-    columns = ["sum1"] + STAGE_COLUMNS + FLASH_COLUMNS
+    columns = ["sum1"] + STAGE_COLUMNS + FLASH_COLUMNS + OUTPUT_COLUMNS
 
     def test_round_trip(self):
         record = record_for(Alignment.samples)
