@@ -7,7 +7,9 @@ from cocotb.triggers import Timer
 from cocotb.types import Logic
 
 PERIOD = 40000  # ps
-SETTLE = (500, 1300)  # ps from the clock edge until a decision register has changed
+# A decision register changes about 2.5 ns after the logic's clock edge in the transistor
+# record at tt; the range leaves room for the slow corner.
+SETTLE = (500, 6000)  # ps
 STAGE_PINS = [(f"b{stage}p", f"b{stage}n") for stage in range(1, 7)]
 FLASH_PINS = ["f1", "f2", "f3"]
 DATA_PINS = [pin for pair in STAGE_PINS for pin in pair] + FLASH_PINS
