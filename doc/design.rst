@@ -12,9 +12,9 @@ D in {-1, 0, +1}. The corrected code is
 Ports
 -----
 
-The top level (``circuits/dunpac.spice``) has the architecture's ports. Until the
-correction logic is built, the stage bits and the flash bits are brought out in place of
-D[7:0].
+The top level (``circuits/dunpac.spice``) has the architecture's ports. The stage and
+flash bits are inner nets between the decision registers and the correction logic, which
+the benches probe as ``xdut.b1p`` and so on.
 
 .. list-table::
    :header-rows: 1
@@ -40,19 +40,16 @@ D[7:0].
    * - valid
      - out
      - high six clocks after the wake window ends
-   * - b1p, b1n ... b6p, b6n
+   * - d7 ... d0
      - out
-     - stage decisions (D = +1: bkp high, D = -1: bkn high), each held for one clock
-       from its DAC deadline
-   * - f1, f2, f3
-     - out
-     - flash thermometer bits (above -Vr/2, 0, +Vr/2), registered
+     - corrected code, offset binary (0 at -Vr, 255 at +Vr), from the output register
+       of the correction logic on VDDD
    * - vdda, vssa
      - supply
-     - every block at present
+     - every analog block and the clock generator
    * - vddd, vssd
      - supply
-     - the correction logic, when built
+     - the correction logic
 
 Blocks
 ------
@@ -116,12 +113,11 @@ register captures there, and the DAC selects follow it.
 
 Each decision register is a master-slave flip-flop on its stage's deadline, so it holds a
 decision for a whole clock, until the stage's next deadline. The registers of stages 1, 3
-and 5 and of the flash change about 0.5 ns after CLK rises; those of stages 2, 4 and 6
-about 0.5 ns after CLK falls. The correction logic, when it is built, is to capture the
-first group on the falling CLK edge and the second on the rising edge, half a clock after
-each change, with those inputs constrained in its flow and its RTL run on decision
-waveforms recorded from the transistors. Until then the convert bench's post script reads
-each register a quarter of a clock after its deadline.
+and 5 and of the flash change after CLK rises, those of stages 2, 4 and 6 after CLK falls.
+At tt they change 3.1 ns after the edge at the CLK pin, 2.5 ns after the logic's clock
+(raw time points of a copy of the convert deck cut to 760 ns, schematic with the drawn
+cells extracted). The correction logic takes each group on the opposite edge, half a
+clock after the change.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +146,156 @@ each register a quarter of a clock after its deadline.
 The gap and the lead exceed the plan's 0.5 to 1.0 ns and 0.3 to 0.5 ns at the slow
 corner, because the gate delays in the two paths change by a factor of 2.3 between the
 corners. Settling is not affected: the residue is flat from 12 ns into the amplify phase.
+
+Correction logic
+----------------
+
+The correction logic (``rtl/correction.sv``) delays the decisions of each sample into
+alignment and adds them with one bit of overlap. It stores each stage's pair as the digit
+D + 1 (0, 1 or 2, and D = +1 if both bits are set, as in the DAC decoder) and the flash
+as its ones count, so a bubble costs one LSB at most. Its clock is ``dclk``, the gated
+clock after a buffer, and its reset is ``pdl``, asynchronous and active high. In
+power-down the logic is therefore held at zero with its clock stopped. On release
+``pdl`` falls about three clocks before the first ``dclk`` edge (120 ns in the 760 ns run
+at tt), so the reset never ends near a clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Edge
+     - Holds sample n from
+   * - stage1[0] ... stage1[3]
+     - 4 x 2
+     - falling
+     - t_n + T, 2T, 3T, 4T
+   * - stage2[0] ... stage2[2]
+     - 3 x 2
+     - rising
+     - t_n + 3T/2, 5T/2, 7T/2
+   * - stage3[0] ... stage3[2]
+     - 3 x 2
+     - falling
+     - t_n + 2T, 3T, 4T
+   * - stage4[0], stage4[1]
+     - 2 x 2
+     - rising
+     - t_n + 5T/2, 7T/2
+   * - stage5[0], stage5[1]
+     - 2 x 2
+     - falling
+     - t_n + 3T, 4T
+   * - stage6
+     - 2
+     - rising
+     - t_n + 7T/2
+   * - flash
+     - 2
+     - falling
+     - t_n + 4T
+   * - d
+     - 8
+     - rising
+     - t_n + 9T/2
+
+Here t_n is the falling CLK edge on which the sample-and-hold takes sample n, which the
+benches read as the falling edge of ``sum1``. The falling-edge chains end at t_n + 4T and
+the rising-edge chains at t_n + 7T/2, where they hold until t_n + 9T/2. The output
+register then takes their sum, so the code of sample n leaves it at t_n + 9T/2, a
+latency of 4.5 clocks (180 ns at 25 MHz), and holds for one clock. In the 760 ns run at
+tt the register's edge fell within 10 ps of t_n + 9T/2, and D crossed half the supply
+0.4 ns later. The benches read D, and VALID with it, a quarter clock after the edge.
+
+Beside the transistors
+~~~~~~~~~~~~~~~~~~~~~~
+
+In the convert, wake, wake_third and powerup benches the RTL runs in Icarus through
+XSPICE's d_cosim (``circuits/correction_cosim.spice``). ``make logic`` compiles it into
+``build/logic/correction.vvp``, which the deck names through ``$ROOT``; signoff links it
+into the run folder and fails a run without it. The sleep and power benches hold the
+Yosys netlist of kit cells instead (``build/logic/correction.spice``).
+
+- Inputs: adc_bridges at VDDD/2 with 1 ps of delay, behind load estimates of the
+  synthesised netlist (150 fF on the clock, 20 fF on the reset, 5 fF on each bit).
+- Outputs: 0.3 ns from the clock edge, then dac_bridges at the VDDD levels with 0.15 ns
+  edges. The benches load each D pin and VALID with 20 fF.
+- Any XSPICE device makes ngspice tighten trtol from 7 to 1 for the whole circuit, which
+  more than doubled the time points, so these decks set ``xtrtol=7``.
+
+On a copy of the convert deck cut to 1000 ns, at tt (schematic with the drawn cells
+extracted), the logic cost 0.3% more iterations, 0.4% more time points and 2.1% more
+analysis time than a subcircuit of the same input loads alone (26066 iterations, 6172
+points and 309.1 s against 25981, 6145 and 302.6 s). A second pair, run side by side,
+took 362.1 s against 353.6 s (2.4% more). The convert deck runs 40 ns longer than before,
+so that the code of its last sample can be read.
+
+Verification
+~~~~~~~~~~~~
+
+Each whole-converter post script reads the code of every sample on D[7:0] and counts the
+codes that differ from the Python correction of the stage bits in the same record
+(``dunpac/correction.py``). Rows convert_logic_codes, wake_logic_codes,
+wake_third_logic_codes and powerup_logic_codes hold that count at zero.
+
+The ``logic`` bench (``dunpac/logic_bench.py``, ``benches/logic/correction_tb.py``) runs
+the RTL in Icarus under cocotb against the model's codes (``dunpac/model.py``, noise off)
+for:
+
+- 1600 random inputs over +-1.25 Vr, shared by ten parameter sets, the first ideal and
+  the others with every comparator offset drawn within +-Vr/4;
+- a coherent tone of 251 cycles in 512 samples at 0.99 Vr, ideal and with one set of
+  offsets;
+- one input at the centre of each of the 256 codes;
+- 17 inputs at zero, the stage thresholds and full scale, and beyond full scale.
+
+The bench stops unless every pair of decisions of neighbouring stages, and of stage 6 and
+the flash count, appears. Each register is driven 0.5 to 6 ns after its clock edge, at a
+delay drawn for each change, and each code on d is compared with the model's a quarter
+clock after the output register's edge. A code with an X or Z bit counts as a mismatch.
+
+The reset test asserts rst with every data input at X, first with the clock stopped and
+then with it running, and counts the output bits that are X or Z at 18 points while reset
+is held. Between the two assertions the logic runs out of reset on X inputs until d is X,
+so the second one must clear real unknowns. A copy of the RTL without the reset of d gave
+32 unknown bits (not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Run
+   * - logic_mismatches
+     - 0 codes
+     - ``signoff sim signoff/dunpac.toml logic``, RTL in Icarus 13.0 under cocotb 2.1.0
+   * - logic_codes_checked
+     - 2897 codes
+     - same run
+   * - logic_reset
+     - 0 bits
+     - same run
+   * - convert_logic_codes
+     - 0 of 151 codes
+     - ``convert`` at tt, schematic with the drawn cells extracted
+   * - wake_logic_codes
+     - 0 of 19 codes
+     - ``wake`` at tt, same netlists
+   * - wake_third_logic_codes
+     - 0 of 19 codes
+     - ``wake_third`` at tt, same netlists
+   * - powerup_logic_codes
+     - 0 of 19 codes
+     - ``powerup`` at tt, same netlists
+
+The ramp of the convert run at tt read on D[7:0] rose from code 80 to 175 with no
+reversal (span 95 codes). In the wake run at tt the first code after release was good,
+630.5 ns after release, and VALID flagged the codes from 670.5 ns on, as in the
+wake_third and powerup runs. No code with VALID high was bad in any of the three. The
+first good code lies 20 ns later than the 610.5 ns of the CI run of b4eefb5, whose post
+script assumed a latency of four clocks. The planted fault
+(``tests/faults/logic_stage3_short.patch``, stage 3 delayed by two registers) gave 1836
+mismatches of 2897 codes in a patched copy.
 
 Wake
 ----
