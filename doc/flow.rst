@@ -28,10 +28,10 @@ next rising edge.
      - 40 ns period, 2 ns uncertainty between opposite edges (setup and hold)
      - 25 MHz with a duty cycle of 45 to 55 %, so a half-period path may get 18 ns
    * - b1p b1n b3p b3n b5p b5n f1 f2 f3
-     - input delay 0.3 to 1.5 ns after the rising edge
+     - input delay 0.3 to 8 ns after the rising edge
      - stages 1, 3, 5 and the flash change after the rising edge and are captured on the falling one
    * - b2p b2n b4p b4n b6p b6n
-     - input delay 0.3 to 1.5 ns after the falling edge
+     - input delay 0.3 to 8 ns after the falling edge
      - stages 2, 4 and 6 change after the falling edge and are captured on the rising one
    * - d[7:0]
      - output delay 20 ns (max) and 0 ns (min) against the rising edge, 20 fF load
@@ -41,7 +41,10 @@ next rising edge.
      - power-down is released while the logic clock is stopped, and the first edge comes two clocks later
 
 Input delays count from the edge at the clk port, with the clock tree's latency
-on the capture side. Inputs are driven by sg13g2_buf_2 (rst by sg13g2_inv_4, as
+on the capture side. In the convert bench at tt the decision registers change 2.5 ns
+after the logic clock, at the end of the phase and deadline chain of the clock
+generator, which is 2.3 times longer at slow (design notes, Timing), so 8 ns bounds
+them at every corner. Inputs are driven by sg13g2_buf_2 (rst by sg13g2_inv_4, as
 in the clock generator). The SDC also holds the 5 % derate
 (``set_timing_derate -early 0.95 -late 1.05``), so the flow repairs against the
 same timing that the bench judges.
@@ -102,9 +105,9 @@ report, which must agree with the router's own final count.
 
 Results
 -------
-Run: ``signoff sim signoff/dunpac.toml flow --corner tt`` on commit 9bbeabd, 64 s
-on this machine (52 s in an earlier run of the same tree). The figures are of the
-routed layout with its extracted parasitics.
+Run: ``signoff sim signoff/dunpac.toml flow --corner tt`` with the 8 ns input window,
+52 s on this machine. The figures are of the routed layout with its extracted
+parasitics.
 
 .. list-table:: flow results
    :header-rows: 1
@@ -113,8 +116,8 @@ routed layout with its extracted parasitics.
      - slow
      - fast
    * - setup slack, ns
-     - 16.145
-     - 16.365
+     - 9.645
+     - 9.865
    * - hold slack, ns
      - 0.261
      - 0.111

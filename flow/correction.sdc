@@ -23,11 +23,13 @@ set_load 0.020 [get_ports d*]
 # STAGE INPUTS
 # stages 1, 3, 5 and the flash change after the rising edge and are taken on the falling one;
 # stages 2, 4 and 6 the other way round
+# The registers change 2.5 ns after the logic clock at tt, through the phase and deadline
+# chain, which is 2.3 times longer at slow, so 8 ns bounds them at every corner.
 set after_rise [get_ports {b1p b1n b3p b3n b5p b5n f1 f2 f3}]
-set_input_delay -clock clk -max 1.5 $after_rise
+set_input_delay -clock clk -max 8.0 $after_rise
 set_input_delay -clock clk -min 0.3 $after_rise
 set after_fall [get_ports {b2p b2n b4p b4n b6p b6n}]
-set_input_delay -clock clk -clock_fall -max 1.5 $after_fall
+set_input_delay -clock clk -clock_fall -max 8.0 $after_fall
 set_input_delay -clock clk -clock_fall -min 0.3 $after_fall
 
 # OUTPUT CODE
