@@ -332,3 +332,10 @@ the output and the CMFB control node where the transient left them. ngspice's tr
 fallback for the operating point (``optran``) is turned off in these benches and in
 ``ota_step``, so a point that Newton, gmin or source stepping cannot reach stops the run.
 Each margin is the angle of -T at the last 0 dB crossing, wrapped into (-180, 180] deg.
+
+The kit's cap_cmim model has no bottom-plate parasitic. In the MDAC and sample-and-hold
+arrays and in the OTA it comes from the extraction of the drawn cells. Every other
+cap_cmim of the macro (bias line and guard capacitors, the clock generator's lead and
+deadline RCs, the 0.25 V line, the ladder taps and the reference decoupling) has its bottom
+plate on VSSA, or on VDDA for the vbp line, so that parasitic lies between the rails and
+loads no signal node. Those schematics therefore carry no estimate for it.

@@ -1,0 +1,5 @@
+library (cells) {
+  cell (sg13g2_inv_1) {
+    leakage : 1;
+  }
+}
