@@ -52,7 +52,7 @@ set wr_singlescale
 * XSPICE devices make ngspice tighten trtol from 7 to 1, which more than doubled the
 * time points of a whole-converter run; the bridges need no tighter step
 set xtrtol=7
-save v(xdut.sum1) v(xdut.b1p) v(xdut.b1n) v(xdut.b2p) v(xdut.b2n) v(xdut.b3p) v(xdut.b3n) v(xdut.b4p) v(xdut.b4n) v(xdut.b5p) v(xdut.b5n) v(xdut.b6p) v(xdut.b6n) v(xdut.f1) v(xdut.f2) v(xdut.f3) valid d7 d6 d5 d4 d3 d2 d1 d0
+save v(xdut.sum1) v(xdut.b1p) v(xdut.b1n) v(xdut.b2p) v(xdut.b2n) v(xdut.b3p) v(xdut.b3n) v(xdut.b4p) v(xdut.b4n) v(xdut.b5p) v(xdut.b5n) v(xdut.b6p) v(xdut.b6n) v(xdut.f1) v(xdut.f2) v(xdut.f3) valid d7 d6 d5 d4 d3 d2 d1 d0 clk
 tran 1n 2100n uic
 rusage totiter tranpoints
 linearize
@@ -72,6 +72,6 @@ let b6n = v(xdut.b6n)
 let f1 = v(xdut.f1)
 let f2 = v(xdut.f2)
 let f3 = v(xdut.f3)
-wrdata powerup.txt sum1 b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid d7 d6 d5 d4 d3 d2 d1 d0
+wrdata powerup.txt sum1 b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3 valid d7 d6 d5 d4 d3 d2 d1 d0 clk
 .endc
 .end

@@ -41,9 +41,28 @@ xst6 s5p s5n s6p s6n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph1 ph1b ph2 ph2b
 * FLASH, LATCHED AT THE END OF STAGE 6'S AMPLIFY PHASE
 xfl s6p s6n t2 t4 t6 cmp2 dl2 pdbl f1 f2 f3 vdda vssa flash
 
+* DECISION LINES TO THE LOGIC
+* A buffer at each register drives the line across the macro, so the line's wiring
+* does not slow the register output that also selects the DAC.
+xlb1p lb1p b1p vdda vssa sg13g2_buf_1
+xlb1n lb1n b1n vdda vssa sg13g2_buf_1
+xlb2p lb2p b2p vdda vssa sg13g2_buf_1
+xlb2n lb2n b2n vdda vssa sg13g2_buf_1
+xlb3p lb3p b3p vdda vssa sg13g2_buf_1
+xlb3n lb3n b3n vdda vssa sg13g2_buf_1
+xlb4p lb4p b4p vdda vssa sg13g2_buf_1
+xlb4n lb4n b4n vdda vssa sg13g2_buf_1
+xlb5p lb5p b5p vdda vssa sg13g2_buf_1
+xlb5n lb5n b5n vdda vssa sg13g2_buf_1
+xlb6p lb6p b6p vdda vssa sg13g2_buf_1
+xlb6n lb6n b6n vdda vssa sg13g2_buf_1
+xlf1 lf1 f1 vdda vssa sg13g2_buf_1
+xlf2 lf2 f2 vdda vssa sg13g2_buf_1
+xlf3 lf3 f3 vdda vssa sg13g2_buf_1
+
 * CORRECTION LOGIC
 * held in reset while PD is high, with its clock stopped at the clock gate
-xlogic dclk pdl b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n f1 f2 f3
+xlogic dclk pdl lb1p lb1n lb2p lb2n lb3p lb3n lb4p lb4n lb5p lb5n lb6p lb6n lf1 lf2 lf3
 + d7 d6 d5 d4 d3 d2 d1 d0 vddd vssd correction
 
 * LINE ESTIMATES
@@ -57,4 +76,20 @@ cwcmp2 cmp2 vssa 100f
 cwvbp vbp vssa 100f
 cwvbn vbn vssa 100f
 cwvcmi vcmi vssa 100f
+cwdclk dclk vssa 100f
+cwlb1p lb1p vssd 100f
+cwlb1n lb1n vssd 100f
+cwlb2p lb2p vssd 100f
+cwlb2n lb2n vssd 100f
+cwlb3p lb3p vssd 100f
+cwlb3n lb3n vssd 100f
+cwlb4p lb4p vssd 100f
+cwlb4n lb4n vssd 100f
+cwlb5p lb5p vssd 100f
+cwlb5n lb5n vssd 100f
+cwlb6p lb6p vssd 100f
+cwlb6n lb6n vssd 100f
+cwlf1 lf1 vssd 100f
+cwlf2 lf2 vssd 100f
+cwlf3 lf3 vssd 100f
 .ends

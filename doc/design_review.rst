@@ -335,5 +335,100 @@ The same reading noted three cases below the serious level.
   share each tap in the converter, about 10 mV more kickback by estimate. Not yet
   covered: the fixture keeps one comparator, and the offset of 21.2 mV (mean minus 3 sigma,
   extracted, at tt and at slow in the CI run) leaves 38.8 mV of the 60 mV limit.
-* The wake figures assume a four-clock output latency of the correction logic, which is
-  not built yet. Not yet covered until the logic lands.
+* The wake figures assumed a four-clock output latency of the correction logic, which was
+  not built then. Covered: D[7:0] now comes from the logic in the wake benches, 4.5 clocks
+  after the sampling edge (Review of the correction logic, below).
+
+Review of the correction logic
+------------------------------
+
+The correction logic changed the plan in four ways: it runs on the gated clock (a buffer
+after the clock gate) and is reset by PD, it captures stages 1, 3, 5 and the flash on the
+falling edge and the others on the rising edge, the code leaves its output register 4.5
+clocks after the sampling edge, and VALID still comes from the clock generator. A reviewer
+who had no part in it read the specification, the plan and the change, and worked cases
+at slow and fast with duty cycles of 45 and 55 % and PD released 0.4 ns before a clock
+edge, with scratch copies of the wake bench (570 to 620 s each) and short leakage and line
+benches. The fixes were then run as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - L1
+     - The wake post script read VALID only beside the codes of samples taken after the
+       wake window, which it finds from the falling edges of the early phase. A VALID
+       that rose early over codes from the window was never read. With VALID moved 80 ns
+       early in the saved tt record, D held 128 with VALID high for a clock and the
+       script still printed no bad code.
+     - serious
+     - D and VALID are read a quarter clock after every rising CLK edge from the release
+       to the end of the record, every code with VALID high is held to the settled code,
+       and the rise of VALID is the first edge that reads it high.
+     - unit tests with VALID two clocks early and with the clock column missing;
+       rows wake_valid_codes, wake_third_valid_codes and powerup_valid_codes
+     - The early case counts six bad codes (three from the window, three bad samples),
+       where the old reading counted three. Figures of the benches are in the README's
+       table.
+   * - L2
+     - The sleep and power benches held the Yosys netlist of the logic (81 cells), not the
+       routed one (156 cells with the clock tree and the repair buffers). At ff, 85 C,
+       1.32 V the logic alone leaks 0.966 uA as synthesised and 1.433 uA as routed.
+     - minor
+     - The benches hold the flow's routed netlist.
+     - ``sleep`` at fast, ``power`` at tt
+     - See the design note on the flow for the figures.
+   * - L3
+     - The logic's inputs come from VDDA cells without a level shifter. With VDDA at
+       1.08 V and VDDD at 1.32 V the reset input inverter is held partly on in power-down
+       (0.68 uA more). The d_cosim bridges cannot show this.
+     - minor
+     - VDDD and VDDA are one supply, on separate pins for noise, as the datasheet states.
+     - datasheet, operating conditions
+     - Every bench holds them equal.
+   * - L4
+     - The fifteen decision lines that cross the macro to the logic carried only the
+       logic's 5 fF, where the other lines that cross the macro carry 100 fF. With 100 fF
+       on the register output, the decision reaches its line 1.22 ns after the deadline
+       at slow instead of 0.25 ns, and the same node selects the DAC.
+     - minor
+     - A kit buffer (sg13g2_buf_1) at each register drives its line, which carries
+       100 fF, so the DAC path keeps its load.
+     - every whole-converter bench; flow input window of 8 ns after the edge
+     - The bits reached the logic 4.0 ns after its clock at slow and 1.8 ns at fast in the
+       reviewer's runs without the line; the flow's window bounds them with room for the
+       buffer and the line.
+   * - L5
+     - The datasheet, README and design review still gave the wake-up time, VALID time,
+       power and power-down current from before the logic, and called the correction a
+       Python function.
+     - minor
+     - All three are written from the clean-clone CI run with the logic.
+     - README's table
+     - Done with the CI run that the README names.
+
+Claims checked and dropped:
+
+* Setup at slow. The bits changed 3.99 to 4.05 ns after the launching edge of the logic
+  clock and the flash 4.23 to 4.39 ns, which leaves at least 13.85 ns to the capture edge
+  at 45 % duty.
+* Hold at fast. The earliest change is 1.81 ns after the launching edge, and the edge it
+  could disturb lies half a period before it.
+* Reset release. PD's release reaches the logic 80.2 ns (fast) to 109.9 ns (slow) before
+  the first edge of the logic clock.
+* First code with VALID. VALID rises six clocks after the window edge and first flags the
+  code of the first sample after the window, which is already good. No sample from the
+  window is flagged, and one clock of the wake-up is left unused.
+* PD asserted with VALID high. VALID falls 0.63 ns after PD and D is reset 1.22 ns after
+  it (tt, clock generator and routed logic at transistor level).
+* Power-up with PD held high. PD holds the logic in reset while VDDA ramps, so D reads 0
+  and VALID stays low.
+
+Not shown by the review: coupling from the logic's edges through the supplies and the
+substrate into the sampling instant, because the benches tie VSSD and VSSA to one ground.

@@ -89,15 +89,15 @@ def output_read_at(instant, period):
     return instant + OUTPUT_READ * period
 
 
+def code_at(record, supply, instant):
+    """The code on D[7:0] at one instant."""
+    bits = [logic_level(value_at(record["time"], record[name], instant), supply) for name in OUTPUT_COLUMNS]
+    return sum(bit << (OUTPUT_BITS - 1 - position) for position, bit in enumerate(bits))
+
+
 def read_outputs(record, supply, period, instants):
     """Codes on D[7:0] of the samples taken at the given instants."""
-    codes = []
-    for instant in instants:
-        read_at = output_read_at(instant, period)
-        bits = [logic_level(value_at(record["time"], record[name], read_at), supply)
-                for name in OUTPUT_COLUMNS]
-        codes.append(sum(bit << (OUTPUT_BITS - 1 - position) for position, bit in enumerate(bits)))
-    return codes
+    return [code_at(record, supply, output_read_at(instant, period)) for instant in instants]
 
 
 def mismatches(codes, reference):

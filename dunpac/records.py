@@ -66,6 +66,11 @@ def falling_edges(time, values, threshold):
     return np.array(edges)
 
 
+def rising_edges(time, values, threshold):
+    """Instants at which a waveform rises through the threshold, by interpolation."""
+    return falling_edges(time, -np.asarray(values), -threshold)
+
+
 def logic_level(voltage, supply):
     """1 or 0 for a settled logic node; a node between 20% and 80% of the supply is an error."""
     if voltage > 0.8 * supply:

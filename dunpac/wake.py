@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from .correction import (FLASH_COLUMNS, OUTPUT_COLUMNS, OUTPUT_LATENCY, OUTPUT_READ, STAGE_COLUMNS,
-                         align, mismatches, output_read_at, read_outputs)
-from .records import RecordError, logic_level, read_record, value_at
+                         align, code_at, mismatches, output_read_at, read_outputs)
+from .records import RecordError, logic_level, read_record, rising_edges, value_at
 
 SETTLED_SAMPLES = 8  # the last codes of the record, whose median is the settled code
 
@@ -34,6 +34,24 @@ def good_from(out_times, codes, reference, release):
     return out_times[first_good] - release
 
 
+def output_reads(record, supply, period, release):
+    """(edge, code, VALID) a quarter clock after every rising CLK edge from release on.
+
+    D and VALID are read at every output register edge, not only beside the samples taken
+    after the wake window, so a VALID that rises over a code from the window is seen.
+    """
+    edges = rising_edges(record["time"], record["clk"], supply / 2)
+    edges = edges[(edges >= release) & (edges + period / 4 <= record["time"][-1])]
+    if len(edges) == 0:
+        raise RecordError("no rising CLK edge after the release")
+    reads = []
+    for edge in edges:
+        instant = edge + period / 4
+        valid = logic_level(value_at(record["time"], record["valid"], instant), supply)
+        reads.append((float(edge), code_at(record, supply, instant), valid))
+    return reads
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", default="wake.txt", help="wrdata file in the run folder")
@@ -48,7 +66,7 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ["SIGNOFF_VDD"])
     record = read_record(os.path.join(folder, options.record),
-                         ["sum1", "valid"] + STAGE_COLUMNS + FLASH_COLUMNS + OUTPUT_COLUMNS)
+                         ["sum1", "clk", "valid"] + STAGE_COLUMNS + FLASH_COLUMNS + OUTPUT_COLUMNS)
     last_sample = record["time"][-1] - OUTPUT_READ * options.period
     conversions = align(record, supply, options.period, options.release, last_sample)
 
@@ -58,12 +76,14 @@ def main(argv=None):
     out_times = [instant + OUTPUT_LATENCY * options.period for instant in instants]
     reference = settled_code(codes)
 
-    # VALID is read with the code it flags
+    # VALID is read with the code it flags, at every output edge
+    reads = output_reads(record, supply, options.period, options.release)
+    flagged = [(edge, code) for edge, code, flag in reads if flag]
+    if not flagged:
+        raise RecordError("VALID never rose")
+    bad_with_valid = sum(1 for _, code in flagged if abs(code - reference) > 1)
     valid = [logic_level(value_at(record["time"], record["valid"], output_read_at(instant, options.period)),
                          supply) for instant in instants]
-    bad_with_valid = sum(1 for code, flag in zip(codes, valid) if flag and abs(code - reference) > 1)
-    if sum(valid) == 0:
-        raise RecordError("VALID never rose")
 
     with open(os.path.join(folder, options.codes), "w") as handle:
         handle.write("# out_ns code reference valid\n")
@@ -73,7 +93,7 @@ def main(argv=None):
     print(f"settled_code = {reference}")
     print(f"first_code_ns = {(out_times[0] - options.release) * 1e9:.2f}")
     print(f"valid_after_ns = {good_from(out_times, codes, reference, options.release) * 1e9:.2f}")
-    print(f"valid_rise_ns = {(out_times[valid.index(1)] - options.release) * 1e9:.2f}")
+    print(f"valid_rise_ns = {(flagged[0][0] - options.release) * 1e9:.2f}")
     print(f"bad_codes_valid = {bad_with_valid}")
     print(f"code_mismatches = {mismatches(codes, [conversion.code for conversion in conversions])}")
     return 0

@@ -8,7 +8,7 @@ from dunpac.correction import (FLASH_COLUMNS, OUTPUT_COLUMNS, OUTPUT_LATENCY, ST
 SUPPLY = 1.2
 PERIOD = 40e-9
 STEP = 0.5e-9
-COLUMNS = ["time", "sum1"] + STAGE_COLUMNS + FLASH_COLUMNS + ["valid"] + OUTPUT_COLUMNS
+COLUMNS = ["time", "sum1", "clk"] + STAGE_COLUMNS + FLASH_COLUMNS + ["valid"] + OUTPUT_COLUMNS
 
 
 def record_for(samples, first_instant=100e-9, extra_periods=6, outputs=None, output_delay=0.5e-9,
@@ -18,7 +18,8 @@ def record_for(samples, first_instant=100e-9, extra_periods=6, outputs=None, out
     Each sample is (decisions, flash count). Sample n is taken at first_instant + n T, and
     stage k's register holds its decision from t_n + k T/2 + 1 ns for one clock. D holds the
     code of sample n (or outputs[n], where given) from t_n + 9 T/2 + output_delay for one
-    clock. VALID is high from valid_from (s), if given.
+    clock, and the last code to the end. CLK rises at t_0 + T/2 + k T. VALID is high from
+    valid_from (s), if given.
     """
     end = first_instant + (len(samples) + extra_periods) * PERIOD
     time = np.arange(0, end, STEP)
@@ -29,6 +30,8 @@ def record_for(samples, first_instant=100e-9, extra_periods=6, outputs=None, out
         instant = first_instant + index * PERIOD
         sum1[(time >= instant) & (time < instant + PERIOD / 2)] = 0.0
     record["sum1"] = sum1
+    phase = np.mod(time - first_instant - PERIOD / 2, PERIOD)
+    record["clk"] = np.where(phase < PERIOD / 2, SUPPLY, 0.0)
     for name in STAGE_COLUMNS + FLASH_COLUMNS + ["valid"] + OUTPUT_COLUMNS:
         record[name] = np.zeros(time.shape)
     if valid_from is not None:
@@ -50,6 +53,8 @@ def record_for(samples, first_instant=100e-9, extra_periods=6, outputs=None, out
         code = overlap_add(decisions, flash) if outputs is None else outputs[index]
         start = instant + OUTPUT_LATENCY * PERIOD + output_delay
         window = (time >= start) & (time < start + PERIOD)
+        if index == len(samples) - 1:
+            window = time >= start
         for position, name in enumerate(OUTPUT_COLUMNS):
             record[name][window] = SUPPLY if code >> (len(OUTPUT_COLUMNS) - 1 - position) & 1 else 0.0
     return record

@@ -94,6 +94,20 @@ class Wake(PostScript):
         self.assertAlmostEqual(result["valid_after_ns"], 429.75, places=1)
         self.assertEqual(result["bad_codes_valid"], 2)
 
+    def test_early_valid_over_window_codes(self):
+        # VALID from 150 ns flags D = 0 at the edges of 160, 200 and 240 ns, before the first
+        # sample's code, and the three bad samples after them
+        record = record_for(self.samples, valid_from=150e-9)
+        result = self.run_main(wake, record, ["--release", str(self.release), "--period", str(PERIOD)])
+        self.assertAlmostEqual(result["valid_rise_ns"], 109.75, places=1)
+        self.assertEqual(result["bad_codes_valid"], 6)
+
+    def test_missing_clock_column_fails(self):
+        columns = [name for name in COLUMNS if name != "clk"]
+        with self.assertRaises(RecordError):
+            self.run_main(wake, self.record(), ["--release", str(self.release), "--period", str(PERIOD)],
+                          columns)
+
     def test_valid_never_high_fails(self):
         record = record_for(self.samples)
         with self.assertRaises(RecordError):
@@ -104,6 +118,16 @@ class Wake(PostScript):
         with self.assertRaises(RecordError):
             self.run_main(wake, self.record(), ["--release", str(self.release), "--period", str(PERIOD)],
                           columns)
+
+
+class Edges(unittest.TestCase):
+    def test_rising_edges_only(self):
+        import numpy as np
+        from dunpac.records import falling_edges, rising_edges
+        time = np.arange(7.0)
+        values = np.array([0, 0, 1, 1, 0, 0, 1.0])
+        self.assertEqual(list(rising_edges(time, values, 0.25)), [1.25, 5.25])
+        self.assertEqual(list(falling_edges(time, values, 0.25)), [3.75])
 
 
 if __name__ == "__main__":
