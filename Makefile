@@ -47,13 +47,11 @@ extracted: layout
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
-# the correction logic in kit standard cells, for the sleep and power benches
+# the routed correction logic from the stock OpenROAD flow, for the sleep and power benches
 netlist: build/logic/correction.spice
 
-build/logic/correction.spice: rtl/correction.sv flow/netlist.tcl dunpac/logic_netlist.py
-	mkdir -p build/logic
-	OUT=build/logic yosys -q -l build/logic/netlist.log -c flow/netlist.tcl
-	$(PYTHON) -m dunpac.logic_netlist build/logic/correction.json $@
+build/logic/correction.spice: rtl/correction.sv $(wildcard flow/*) dunpac/flow.py dunpac/logic_netlist.py
+	$(PYTHON) -m dunpac.logic_netlist --flow build/logic --cores 2 $@
 
 # the logic through the kit's stock OpenROAD flow and OpenSTA at its slow and fast corners
 flow:

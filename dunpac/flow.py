@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -144,6 +145,17 @@ def flow_environment():
     return env
 
 
+def stock_flow(work, cores, env):
+    """The stock flow up to its finish step in WORK; gives the folder of its results."""
+    # A run starts from nothing because the stock flow's make does not track config.mk,
+    # the SDC or the Tcl hooks, so an old result would survive a change of them.
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder / DESIGN, ignore_errors=True)
+    run(["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
+         f"WORK_HOME={work}", f"NUM_CORES={cores}", "finish"], work / "flow.log", work, env)
+    return work / "results" / DESIGN
+
+
 def corner_timing(work, corner, env):
     results = work / "results" / DESIGN
     report = work / f"sta_{corner}.txt"
@@ -174,8 +186,7 @@ def main(argv=None):
     try:
         work.mkdir(parents=True, exist_ok=True)
         env = flow_environment()
-        run(["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
-             f"WORK_HOME={work}", f"NUM_CORES={options.cores}", "finish"], work / "flow.log", work, env)
+        stock_flow(work, options.cores, env)
 
         violations = route_violations(read_text(work / "reports" / DESIGN / "5_route_drc.rpt"),
                                       read_text(work / "logs" / DESIGN / "5_2_route.json"))
