@@ -151,7 +151,7 @@ class SubcircuitTest(unittest.TestCase):
             self.edited("module correction", "module logic")
 
     def test_garbled_netlist(self):
-        for garbled in (case("garbled", "6_final.v"), self.verilog.replace(";", "", 3),
+        for garbled in (self.verilog[:self.verilog.index("    .D(net1)")], self.verilog.replace(";", "", 3),
                         self.verilog.replace(".A(f1)", "f1"), self.verilog.replace("input1 (", "input1 ((", 1),
                         self.verilog + "module other ();\n", self.verilog.replace("[7:0]", "[7]"),
                         self.verilog.replace("clkload0", "clkload0 ?"), ""):
@@ -176,7 +176,11 @@ class CommandTest(unittest.TestCase):
 
     def test_missing_or_garbled_netlist(self):
         self.assertEqual(self.run_main("--results", os.path.join(CASES, "absent")), (1, False))
-        self.assertEqual(self.run_main("--results", os.path.join(CASES, "garbled")), (1, False))
+        with tempfile.TemporaryDirectory() as results:
+            text = case("routed", "6_final.v")
+            Path(results, "6_final.v").write_text(text[:text.index("    .D(net1)")])
+            Path(results, "6_final.def").write_text(case("routed", "6_final.def"))
+            self.assertEqual(self.run_main("--results", results), (1, False))
 
     def test_failed_flow(self):
         done = subprocess.CompletedProcess([], 2)
