@@ -113,6 +113,17 @@ class BenchTest(unittest.TestCase):
         self.assertEqual(output, "")
         self.assertIn("5_route_drc.rpt", errors)
 
+    def test_flow_starts_from_nothing(self):
+        stale = os.path.join(self.work, "results", flow.DESIGN, "6_final.v")
+        os.makedirs(os.path.dirname(stale))
+        open(stale, "w").close()
+        done = subprocess.CompletedProcess([], 0)
+        with mock.patch.object(flow.subprocess, "run", return_value=done) as make:
+            results = flow.stock_flow(flow.Path(self.work), 2, {"FLOW_HOME": self.work})
+        self.assertFalse(os.path.exists(stale))
+        self.assertEqual(str(results), os.path.join(self.work, "results", flow.DESIGN))
+        self.assertIn(f"WORK_HOME={self.work}", make.call_args[0][0])
+
     def test_make_flags_are_not_passed_on(self):
         with mock.patch.dict(os.environ, {"FLOW_HOME": self.work, "MAKEFLAGS": "-j8"}):
             self.assertNotIn("MAKEFLAGS", flow.flow_environment())
