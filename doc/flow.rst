@@ -8,9 +8,10 @@ the slow and the fast Liberty corner, one corner at a time. The command bench
 run folder, and ``make flow`` runs it. It prints the figures of rows
 flow_violations, flow_slack_slow and flow_slack_fast.
 
-The same RTL is also synthesised on its own into kit standard cells for the sleep
-and power benches (``make netlist``), so that the logic's leakage and switching
-count in the VDDD current of the whole converter.
+``make netlist`` runs the same flow once more and turns its routed netlist into
+the SPICE subcircuit that the sleep and power benches hold, so that the leakage
+and switching of the routed logic count in the VDDD current of the whole
+converter.
 
 Constraints
 -----------
@@ -162,57 +163,82 @@ tree.
 
 Netlist for the sleep and power benches
 ---------------------------------------
-``make netlist`` runs Yosys (flow/netlist.tcl) on rtl/correction.sv with the
-kit's typical Liberty, ties any constant to the kit's tie cells as the flow does
-(this RTL has none) and leaves out the cells that the flow does not use. dunpac.logic_netlist then writes
-build/logic/correction.spice, the subcircuit ``correction`` in the port order of
-the top level, with each kit cell in the port order of the kit's SPICE. signoff
-supplies every sg13g2 cell at transistor level. The netlist has 81 cells
-(40 sg13g2_dfrbpq_1, 2360.5 um2) and 1534 MOS devices. It has no clock tree or
-repair buffers, so the rst and clock inverters drive 40 and 20 pins.
+``make netlist`` runs the stock flow in build/logic with the same flow/config.mk
+and SDC and NUM_CORES=2, by the flow step of dunpac.flow. dunpac.logic_netlist
+then converts the final netlist (6_final.v) into build/logic/correction.spice,
+the subcircuit ``correction`` in the port order of the top level, with each kit
+cell in the port order of the kit's SPICE. signoff supplies every sg13g2 cell at
+transistor level. The flow bench runs the flow again in its own run folder, so
+the benches and the netlist share no result.
 
-The netlist was checked once by hand in ngspice at tt, alone, with fixed stage
-bits (digits 2 0 2 1 0 2 and a flash count of 2). Eight clocks after reset D read 174,
-the code that the RTL gives. That deck is not part of the project.
+The netlist is the routed design of the table above, with 156 cells and 1828 MOS
+devices. It contains the clock tree with its six dummy loads (clkload0 to
+clkload5), whose unconnected outputs are left open on nodes of their own, and the
+repair and port buffers. The 1381 fill cells (56 sg13g2_fill_1 and 1325
+sg13g2_fill_2) are left out because the kit's SPICE gives them no device, and the
+file lists them in a comment. The flow's own netlist already omits its
+physical-only cells, so the converter also counts the cells of the final DEF and
+stops if a placed cell that holds devices (a decap, tap or antenna cell) is
+missing. It also stops on an open input, a net without exactly one driver, a
+constant on a pin, or two nets that SPICE would read as one node. Pin directions
+come from the platform's LEF.
 
-Both benches include the file (a missing file stops the run), load each D
-output with 20 fF, and hold the logic on VDDD.
+The netlist was checked in ngspice alone, outside the benches.
+
+* At tt with fixed stage bits (digits 2 0 2 1 0 2 and a flash count of 2), D read
+  174 nine clocks after reset, the code that the RTL gives.
+* At ff, 85 C and 1.32 V, with the clock stopped and reset held, the routed logic
+  leaks 1.449 uA. The Yosys netlist that the benches held before leaks 0.980 uA in
+  the same deck, so the earlier power-down figure under-reported the logic by
+  about a third.
+
+Those decks are not part of the project. Both benches include the file (a missing
+file stops the run), load each D output with 20 fF, and hold the logic on VDDD.
 
 .. list-table:: sleep and power with the logic (schematic, drawn cells extracted)
    :header-rows: 1
 
    * - Figure
-     - With the logic
-     - Without it
+     - Routed netlist
+     - Yosys netlist
+     - Without the logic
    * - sleep idd_ua at fast
+     - 5.294
      - 4.826
      - 3.860
    * - of which VDDD, uA
+     - 1.434 (27.1 %)
      - 0.965 (20.0 %)
      - 0.000
    * - power active_mw at tt
+     - 6.136
      - 6.118
      - 6.077
    * - of which VDDD, mW
+     - 0.058 (0.9 %)
      - 0.037 (0.6 %)
      - 0.000
    * - sleep run time, s
+     - 540
      - 504
      - 270
    * - power run time, s
+     - 740
      - 615
      - 334
 
-Runs: ``signoff sim signoff/dunpac.toml sleep --corner fast -j 1`` and
-``signoff sim signoff/dunpac.toml power --corner tt -j 1``, once each, side by
-side, with other simulations on the machine. The figures without the logic come
-from a copy of the same tree in which ``correction`` holds only a 1 GOhm resistor
-on each output, run side by side in the same way. The earlier CI run
-(commit b4eefb5) took 376 s and 484 s for the two benches, without the logic.
+Runs of the routed netlist: ``signoff sim signoff/dunpac.toml sleep --corner fast``
+and ``signoff sim signoff/dunpac.toml power --corner tt``, once each, side by side,
+with other simulations on the machine. The sleep current rises by 0.468 uA and the
+whole of that rise is on VDDD. The columns of the Yosys netlist and without the
+logic are earlier runs of the same two benches (with ``-j 1``, side by side), the
+latter from a copy of the tree in which ``correction`` held only a 1 GOhm resistor
+on each output. The earlier CI run (commit b4eefb5) took 376 s and 484 s for the
+two benches, without the logic.
 
-The logic's power-down leakage at 85 C on the fast corner is 0.97 uA, against
-1.0 uA planned for it in the power-down budget, and its switching at tt costs
-37 uW, against 0.3 mW planned. The time cost is large. The power run has nearly the same time points with and
-without the logic (4598 and 4556), so the 1.84 times longer run (1.87 times for
-sleep) comes from evaluating the logic's 1534 devices beside the converter's
-1948 at every point.
+The routed logic's power-down leakage at 85 C on the fast corner is 1.43 uA, over
+the 1.0 uA planned for it in the power-down budget, while the whole sleep current
+stays at 5.29 uA against the specification's 10 uA. Its switching at tt costs
+58 uW, against 0.3 mW planned. The routed netlist has 19 % more devices than the
+Yosys one (1828 against 1534), and the two runs took 7 % (sleep) and 20 % (power)
+longer than with the Yosys netlist, on a machine whose speed moves from run to run.
