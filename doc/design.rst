@@ -214,10 +214,13 @@ In the convert, wake, wake_third and powerup benches the RTL runs in Icarus thro
 XSPICE's d_cosim (``circuits/correction_cosim.spice``). ``make logic`` compiles it into
 ``build/logic/correction.vvp``, which the deck names through ``$ROOT``; signoff links it
 into the run folder and fails a run without it. The sleep and power benches hold the
-Yosys netlist of kit cells instead (``build/logic/correction.spice``).
+routed netlist of kit cells from the stock flow instead (``build/logic/correction.spice``,
+written by ``make netlist``), with its clock tree and repair buffers.
 
 - Inputs: adc_bridges at VDDD/2 with 1 ps of delay, behind load estimates of the
-  synthesised netlist (150 fF on the clock, 20 fF on the reset, 5 fF on each bit).
+  synthesised netlist (150 fF on the clock, 20 fF on the reset, 5 fF on each bit). At the
+  top level each decision line is driven by a kit buffer at its register and carries
+  100 fF of wiring.
 - Outputs: 0.3 ns from the clock edge, then dac_bridges at the VDDD levels with 0.15 ns
   edges. The benches load each D pin and VALID with 20 fF.
 - Any XSPICE device makes ngspice tighten trtol from 7 to 1 for the whole circuit, which
