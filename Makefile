@@ -7,7 +7,7 @@ CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
 BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step sah_ac sah_hold \
 	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
-.PHONY: all convert test unit pending layout extracted pictures signoff crossings clean
+.PHONY: all convert model agreement test unit pending layout extracted pictures signoff crossings clean
 
 all: unit
 
@@ -16,6 +16,16 @@ convert: extracted
 	signoff sim $(CONFIG) convert --corner tt -j 1 --samples 0
 	@echo "codes (sampled_ns code decisions flash):"
 	@cat build/signoff/dunpac.sim.convert/spec/convert/tt/codes.txt
+
+# the model from block runs at the slow corner, nominal and five mismatch samples; its
+# curves are in build/signoff/dunpac.sim.model/spec/model/*/ as CSV files
+model: extracted
+	signoff sim $(CONFIG) model --corner slow --samples 5 -j 2
+
+# the model against the whole converter at tt, about half an hour of one core
+agreement: extracted
+	signoff sim $(CONFIG) agreement --corner tt -j 1 --samples 0
+	@cat build/signoff/dunpac.sim.agreement/spec/agreement/tt/agreement_codes.csv
 
 # the project's own tests, then the whole sign-off on the drawn cells
 test: unit pending extracted signoff

@@ -15,7 +15,7 @@ NOISE_SEED = 7
 SWEEP_CYCLES = (205, 409, 615, 819, 1025, 1229, 1433, 1639, 1843, 2047)
 HISTOGRAM_SAMPLES = 2 ** 18
 HISTOGRAM_CYCLES = 10007  # prime, so every sample falls at its own phase
-HISTOGRAM_LEVEL = 1.02  # of full scale, so both end codes are hit
+HISTOGRAM_LEVEL = 1.1  # of full scale, so both end codes are hit with offsets of tens of mV
 
 
 def tone_sndr(parameters, cycles, noise, samples=SAMPLES, level_dbfs=LEVEL_DBFS):
