@@ -107,6 +107,10 @@ every figure it needs, failing on any ngspice error or missing figure.
      - ``mdac.sp``
      - the same in the first MDAC's amplify phase, at the next stage's capacitors
 
+Every .noise run uses ngspice's default sparse solver, since KLU breaks .noise. The kit's
+rppd resistors make noise there: in the hold-phase run at tt the OTA's nulling resistors
+are among the largest contributors that .noise lists.
+
 ``sampling.sp`` also sweeps the on-resistance of the sample-and-hold input switch over
 0.30 to 0.80 V (as ``tgate_sh_ron``). The bench prints Ron(v) C over the held levels, with
 C the measured Cs + Cf, next to the measured spread of tau.
@@ -195,8 +199,8 @@ The parameters of that run at slow, nominal devices:
      - 122 uV, 235 uV, 307 uV rms
 
 Over the five samples the stage offset o ran from -4.2 to +12.7 mV and o_sh from -12.4 to
-+8.8 mV, both well inside the redundancy, and the model SNDR moved by 0.4 dB. Each sample
-took about 67 s of one core (404 s of CPU for the six runs, 207 s on two cores).
++8.8 mV, both well inside the redundancy, and the model SNDR moved by 0.4 dB. Each run
+took 54 to 64 s of one core (347 s of CPU for the six runs, 177 s on two cores).
 
 Row model_sndr_corners holds the model at every corner with nominal devices, from the same
 run at slow and from ``signoff sim signoff/dunpac.toml model --corner tt,fast --samples 0
@@ -276,30 +280,45 @@ dB. Over 20 phases of an ideal quantiser, an input offset of 0.25 LSB or a gain 
 0.3 % moved the SNDR by up to 1.5 dB, and sampling 15 ps late by up to 1.2 dB. The bench
 therefore also prints how many codes differ and the rms difference of the held value.
 
-.. list-table:: agreement at tt, whole converter with a stand-in correction subcircuit
+.. list-table:: agreement at tt, two runs of the whole converter
    :header-rows: 1
 
    * - Figure
-     - Value
+     - d_cosim correction
+     - stand-in correction
    * - SNDR, transistors
+     - 49.41 dB
      - 48.55 dB
    * - SNDR, model without noise
+     - 49.33 dB
      - 48.60 dB
-   * - difference
-     - 0.05 dB (limit 1.5 dB)
+   * - difference (limit 1.5 dB)
+     - 0.08 dB
+     - 0.05 dB
    * - codes that differ
+     - 3 of 64, each by 1 LSB
      - 5 of 64, each by 1 LSB
    * - held value, model against transistors, rms
-     - 0.054 mV
+     - 0.056 mV
+     - 0.055 mV
+   * - CPU time of the bench
+     - 2795 s
+     - 1470 s
 
-That run took 1470 s of one core, 1400 s of them in the whole converter. It used a local
-subcircuit with the correction's ports and 20 fF on each D output in place of
-``circuits/correction_cosim.spice``, which the committed deck includes. The codes come from
-the stage bits in both cases.
+Both runs used ``python3 -m dunpac.agreement`` with ``--logic`` naming the correction
+subcircuit, outside signoff, with the cells and header that signoff gives the bench at tt.
+The first took ``circuits/correction_cosim.spice`` as the correction logic's work had it,
+with rtl/correction.sv compiled by Icarus; the second a local subcircuit with the same
+ports and 20 fF on each D output. The codes come from the stage bits in both. The
+XSPICE devices of d_cosim set trtol to 1 for the whole run, which took 52136 time points
+against 22498, and the transistor SNDR moved by 0.86 dB between the two, while the model
+followed it within 0.1 dB each time. The block runs take about 60 s of the bench's time.
+The bench allows 90 minutes.
 
-The five codes that differ lie within 0.2 mV (input-referred) of a code edge. Stage 1's
-residue in the transistor record lies within 0.23 mV of the model's over the whole range,
-so finer agreement would need the stage model to better than a tenth of an LSB.
+In the stand-in run, the five codes that differ lie within 0.17 mV (input-referred) of a
+code edge, and stage 1's residue in the transistor record lies within 0.23 mV of the
+model's over the whole range, so finer agreement would need the stage model to better
+than a tenth of an LSB.
 
 Planted fault
 -------------

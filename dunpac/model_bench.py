@@ -73,11 +73,11 @@ def figures(parameters, runs):
               f"sah_lag_spread_ps = {np.ptp(list(lags.values())) * 1e12:.2f}",
               f"sah_ron_c_spread_ps = {blocks.ron_lag_spread(hold.lags, sampling.switch, sampled) * 1e12:.2f}",
               f"sah_switch_spread_ohm = {np.ptp([ohm for _, ohm in sampling.switch]):.1f}",
-              f"sah_noise_uv = {parameters.sah_noise * 1e6:.1f}",
-              f"stage_sampled_noise_uv = {sampling.stage_sampled * 1e6:.1f}"]
+              f"sah_noise_estimate_uv = {parameters.sah_noise * 1e6:.1f}",
+              f"stage_kt_c_estimate_uv = {sampling.stage_sampled * 1e6:.1f}"]
     for index, noise in enumerate(parameters.stage_noise, start=1):
-        lines.append(f"stage{index}_noise_uv = {noise * 1e6:.1f}")
-    lines.append(f"input_noise_uv = {input_noise(parameters) * 1e6:.1f}")
+        lines.append(f"stage{index}_noise_estimate_uv = {noise * 1e6:.1f}")
+    lines.append(f"input_noise_estimate_uv = {input_noise(parameters) * 1e6:.1f}")
     return lines
 
 

@@ -23,7 +23,7 @@ rclockodd clockoddsource clkodd 50
 rclockeven clockevensource clkeven 50
 
 * INPUTS, 50 OHM A SIDE
-* each comparator has its own differential input, set by the search in place of 0
+* each comparator has its own differential input, which the search sets
 vinp1 sourcep1 0 0.55
 vinn1 sourcen1 0 0.55
 vinp2 sourcep2 0 0.55

@@ -2,7 +2,6 @@
 .option reltol=1e-4 method=gear
 .include $ROOT/benches/first_mdac.inc
 
-
 * DC PATHS FOR THE AC OPERATING POINT, OPEN ABOVE A FEW HERTZ
 * As in the ota_ac bench: the summing nodes and the CMFB control node have no DC path in
 * the amplify phase, so each gets one through an inductor that is 1 uH in the transient

@@ -19,6 +19,12 @@ rholdb holdbraw holdb 50
 rholde holderaw holde 50
 brst rstraw 0 v = max(v(sampleraw), v(wakeraw))
 brstb rstbraw 0 v = {vdd} - max(v(sampleraw), v(wakeraw))
+rrst rstraw rst 50
+rrstb rstbraw rstb 50
+rwake wakeraw wake 50
+rwakeb wakebraw wakeb 50
+rpd pdraw pd 50
+rpdb pdbraw pdb 50
 
 * SUMMING-SWITCH LINE
 * Driven as in the clock generator, by a kit nor2 of the early phase and the wake window
@@ -34,12 +40,6 @@ xsumload3 vcmi vcmi sum 0 nswitch
 xsumload4 vcmi vcmi sum 0 nswitch
 xsumload5 vcmi vcmi sum 0 nswitch
 xsumload6 vcmi vcmi sum 0 nswitch
-rrst rstraw rst 50
-rrstb rstbraw rstb 50
-rwake wakeraw wake 50
-rwakeb wakebraw wakeb 50
-rpd pdraw pd 50
-rpdb pdbraw pdb 50
 
 * INPUT THROUGH 50 OHM
 rinp inpsource vinp 50
