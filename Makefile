@@ -7,7 +7,7 @@ CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
 BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step sah_ac sah_hold \
 	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
-.PHONY: all convert model agreement test unit pending logic layout extracted netlist flow pictures signoff crossings clean
+.PHONY: all convert model agreement test unit pending logic layout extracted netlist flow datasheet-plots pictures signoff crossings clean
 
 all: unit
 
@@ -66,6 +66,11 @@ build/logic/correction.spice: rtl/correction.sv $(wildcard flow/*) dunpac/flow.p
 # the logic through the kit's stock OpenROAD flow and OpenSTA at its slow and fast corners
 flow:
 	signoff sim $(CONFIG) flow --corner tt
+
+# the datasheet's plots from one signoff run folder, for example a clean-clone CI run's
+RUN ?= build/signoff/dunpac
+datasheet-plots:
+	$(PYTHON) -m tools.datasheet_plots $(RUN) --out doc
 
 # small pictures of the drawn cells for the design notes
 pictures: layout

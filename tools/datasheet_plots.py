@@ -109,7 +109,52 @@ def read_columns(path):
         raise RecordError(f"{path} has a field that is not a number: {error}") from error
 
 
-PLOTS = {"wake": (wake_codes, "datasheet_wake.png"), "timing": (timing, "datasheet_timing.png")}
+def model_folders(run, corners):
+    """{corner: folder} of the model bench's nominal runs."""
+    folders = {corner: os.path.join(run, "spec", "model", corner) for corner in corners}
+    for corner, folder in folders.items():
+        if not os.path.isdir(folder):
+            raise RecordError(f"no model run at {corner} in {run}")
+    return folders
+
+
+def sndr_frequency(run, out):
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    for corner, folder in model_folders(run, CORNERS).items():
+        curve = read_columns(os.path.join(folder, "sndr_frequency.csv"))
+        axes.plot(curve["frequency_mhz"], curve["sndr_db"], marker="o", markersize=3, label=f"{corner}, noise on")
+    axes.plot(curve["frequency_mhz"], curve["sndr_quiet_db"], linestyle="--", color="0.5",
+              label=f"{corner}, noise off")
+    axes.axhline(45, color="k", linewidth=0.8)
+    axes.set_xlabel("input frequency, MHz (25 MS/s)")
+    axes.set_ylabel("SNDR, dB")
+    axes.set_ylim(40, 52)
+    axes.set_title("SNDR against input frequency, -0.5 dBFS (model; noise is a .noise estimate)", fontsize=9)
+    axes.legend(fontsize=8, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def linearity(run, out, corner="tt"):
+    curve = read_columns(os.path.join(model_folders(run, [corner])[corner], "linearity.csv"))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(WIDTH_IN, HEIGHT_IN * 1.2), dpi=DPI, sharex=True)
+    upper.plot(curve["code"], curve["dnl_lsb"], linewidth=0.8)
+    upper.set_ylabel("DNL, LSB")
+    lower.plot(curve["code"], curve["inl_lsb"], linewidth=0.8)
+    lower.set_ylabel("INL, LSB")
+    lower.set_xlabel("code")
+    for axes in (upper, lower):
+        axes.axhline(0, color="0.6", linewidth=0.6)
+        axes.set_ylim(-0.5, 0.5)
+    upper.set_title(f"DNL and INL from a sine histogram at {corner} (model)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+PLOTS = {"wake": (wake_codes, "datasheet_wake.png"), "timing": (timing, "datasheet_timing.png"),
+         "sndr": (sndr_frequency, "datasheet_sndr.png"), "linearity": (linearity, "datasheet_linearity.png")}
 
 
 def main(argv=None):
