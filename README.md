@@ -11,7 +11,7 @@ CLK, PD -> [clockgen] -> phases, early phases, comparator clocks, DAC deadlines,
 VREFP/VREFN/VCM -> DAC references, threshold ladder, CMFB reference
 ```
 
-A bottom-plate sample-and-hold feeds six identical 1.5-bit flip-around MDAC stages (Cs = Cf = 200 fF a side, residue 2Vin - D·Vr) and a 2-bit flash. Every analog block and the logic that acts during a conversion (clock gate, synchronisers, window counter, decision registers, DAC decoders) is transistors. The correction logic that forms D[7:0] is, for now, a Python function in `dunpac/correction.py`, applied to the decision-register waveforms by the benches.
+A bottom-plate sample-and-hold feeds six identical 1.5-bit flip-around MDAC stages (Cs = Cf = 200 fF a side, residue 2Vin - D·Vr) and a 2-bit flash. Every analog block and the logic that acts during a conversion (clock gate, synchronisers, window counter, decision registers, DAC decoders) is transistors. The correction logic that forms D[7:0] is SystemVerilog (`rtl/correction.sv`) on VDDD: it runs in Icarus through ngspice's d_cosim beside the transistors in the convert, wake and agreement benches, and as its routed netlist of kit standard cells at transistor level in the sleep and power benches. Its codes are held against the Python correction in `dunpac/correction.py`. A Python model of the pipeline (`dunpac/model.py`) takes its parameters from block runs at each corner and mismatch sample and gives the SNDR, the curves of the datasheet and the agreement with the transistors.
 
 ## Results
 
@@ -151,17 +151,25 @@ short ones (61 s at most).
     make test       # the project's own tests, the open items of signoff/pending, then the whole sign-off
 
 Other targets: `make layout` writes the GDS of the drawn cells into build/gds,
-`make extracted` their extracted and merged netlists into build/extracted, `make
-pictures` the PNGs of doc/, and `make crossings` runs each block's shortest bench at the
-crossings of the ranges (design note "Crossings of the operating ranges"), outside CI.
+`make extracted` their extracted and merged netlists into build/extracted, `make logic`
+compiles the correction RTL for d_cosim, `make netlist` takes it through the stock
+OpenROAD flow and writes its routed netlist for the sleep and power benches, `make flow`
+runs the flow bench, `make model` the model at slow over five mismatch samples, `make
+agreement` the model against the transistors at tt, `make pictures` the layout PNGs of
+doc/, `make datasheet-plots RUN=folder` the datasheet's plots from a signoff run folder,
+and `make crossings` runs each block's shortest bench at the crossings of the ranges
+(design note "Crossings of the operating ranges"), outside CI.
 
 `.ci/run` installs what the project uses into a fresh environment (a Python virtual
 environment with the packages in `requirements.txt`, and make or Python from Debian if
 missing) and calls `make test`. It passes with an empty HOME.
 
 Required tools, which the machine provides: ngspice 45 with the IHP SG13G2 PDK under
-`$PDK_ROOT` (`ihp-sg13g2`), Magic and netgen (which signoff calls for extraction and
-LVS), KLayout, and `signoff`, the project's sign-off command. `signoff run
+`$PDK_ROOT` (`ihp-sg13g2`) and its d_cosim library for Icarus, Icarus Verilog 13, Yosys,
+OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME` (platform
+ihp-sg13g2), Magic and netgen (which signoff calls for extraction and LVS), KLayout, and
+`signoff`, the project's sign-off command. cocotb, NumPy, gdstk, matplotlib and psutil come
+from PyPI through `requirements.txt`. `signoff run
 signoff/dunpac.toml` runs every bench at its corners and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -171,11 +179,13 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 | Path | What it holds |
 |---|---|
 | cells/ | the leaf blocks, one hand-written SPICE subcircuit a file |
-| circuits/ | the levels above: sample-and-hold, stage, flash, top level |
-| benches/ | the ngspice decks, one a bench, and the crossings configuration |
+| circuits/ | the levels above: sample-and-hold, stage, flash, top level, and the d_cosim wrapper of the logic |
+| rtl/ | the correction logic in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the logic |
+| benches/ | the ngspice decks, one a bench, the model's block decks (benches/model), the cocotb testbench (benches/logic) and the crossings configuration |
 | layout/ | the gdstk script of the drawn cells, the finger merge of their extracted netlists, the pictures |
-| dunpac/ | the correction and the benches' post scripts (Python) |
+| dunpac/ | the model, the correction, the benches' post scripts and the command benches (Python) |
 | tests/ | tests of the Python code; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, layout, crossings, the design review, the datasheet and the notes on design failures |
-| tools/ | design aids (junction geometry of a MOS, the README tables) |
+| tools/ | design aids (junction geometry of a MOS, the README tables, the datasheet's plots, the area estimate) |
