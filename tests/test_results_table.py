@@ -16,10 +16,10 @@ class ResultsTableTest(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def add_run(self, bench, corner, seconds):
+    def add_run(self, bench, corner, seconds, files=("run.sp", "run.log")):
         run = os.path.join(self.folder, "spec", bench, corner)
         os.makedirs(run)
-        for name, stamp in (("run.sp", 1000.0), ("run.log", 1000.0 + seconds)):
+        for name, stamp in ((files[0], 1000.0), (files[1], 1000.0 + seconds)):
             path = os.path.join(run, name)
             open(path, "w").close()
             os.utime(path, (stamp, stamp))
@@ -40,6 +40,14 @@ class ResultsTableTest(unittest.TestCase):
         self.add_run("wake", "tt", 60.0)
         lines = results_table.times(self.folder).splitlines()
         self.assertEqual(lines[2], "| convert | 2 | 120 | 150 |")
+        self.assertEqual(lines[3], "| wake | 1 | 60 | 60 |")
+
+    def test_command_bench_runs(self):
+        self.add_run("model", "slow_sample_1", 70.0, ("command.log.cmd", "command.log"))
+        self.add_run("model", "slow_sample_2", 55.0, ("command.log.cmd", "command.log"))
+        self.add_run("wake", "tt", 60.0)
+        lines = results_table.times(self.folder).splitlines()
+        self.assertEqual(lines[2], "| model | 2 | 70 | 125 |")
         self.assertEqual(lines[3], "| wake | 1 | 60 | 60 |")
 
     def test_garbled_stretch_note_fails(self):

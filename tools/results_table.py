@@ -64,9 +64,13 @@ def results(folder):
     return "\n".join(lines)
 
 
-def run_seconds(run):
-    """Wall time of one run: from its deck being written to its log's last write."""
-    return os.path.getmtime(os.path.join(run, "run.log")) - os.path.getmtime(os.path.join(run, "run.sp"))
+# (first file, last file) of a deck's run and of a command bench's run
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
+def run_seconds(run, first="run.sp", last="run.log"):
+    """Wall time of one run: from its deck or command line being written to its log's last write."""
+    return os.path.getmtime(os.path.join(run, last)) - os.path.getmtime(os.path.join(run, first))
 
 
 def times(folder):
@@ -77,8 +81,9 @@ def times(folder):
         if not os.path.isdir(bench_folder):
             continue
         for root, _, files in os.walk(bench_folder):
-            if "run.sp" in files and "run.log" in files:
-                benches.setdefault(bench, []).append(run_seconds(root))
+            for first, last in RUN_FILES:
+                if first in files and last in files:
+                    benches.setdefault(bench, []).append(run_seconds(root, first, last))
     if not benches:
         raise ValueError(f"no runs under {spec}")
     lines = ["| Bench | Runs | Longest run, s | Sum of runs, s |", "|---|---|---|---|"]
