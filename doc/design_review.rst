@@ -42,8 +42,11 @@ Findings on the plan
        the switch sweep at its corner.
      - ``tgate_sh_ron`` at slow (row sh_switch_spread); model_sndr at slow
      - Spread 192 ohm against 220 ohm (331 ohm with the well on vdd, failure note
-       "Sample-and-hold input switch"). The model is not built yet, so the tracking term
-       is not covered.
+       "Sample-and-hold input switch"). The model takes the tracking lag from held ramps
+       of the S/H at each corner: 504.5 ps at 0 V and 54.5 ps of spread over +-0.4 V at
+       slow, and model_sndr of 48.15 to 48.58 dB over five slow samples, in the
+       clean-clone CI run of 8bdbdf5 (model). With the switch at L = 3 um (planted fault
+       sah_switch_length) the same bench gave 42.93 to 43.31 dB.
    * - R3
      - A dual-pair StrongARM in weak inversion compresses the threshold pair.
      - serious
@@ -69,7 +72,8 @@ Findings on the plan
      - Each line driver has a sleep device in series on the side that would leak; the
        driver's other device and a keeper hold the line at its off level.
      - ``sleep`` at fast (row sleep_current)
-     - 6.04 uA from every supply and reference pin, clock running (limit 10 uA).
+     - 5.38 uA from every supply and reference pin, clock running (limit 10 uA), in the
+       clean-clone CI run of 8bdbdf5, transistors.
    * - R6
      - The running clock costs more than the power-down budget.
      - serious
@@ -77,7 +81,8 @@ Findings on the plan
        and the gate see the clock in power-down.
      - ``sleep`` at fast, with the logic that acts during a conversion at transistor
        level
-     - As R5. The correction logic is not built yet, so its share is not in the figure.
+     - As R5. The routed correction logic is in the figure as kit cells at transistor
+       level: 1.43 uA of the 5.38 uA flows from VDDD.
    * - R7
      - The wake window leaves the OTA inputs floating, so the summing nodes drift apart.
      - serious
@@ -85,8 +90,10 @@ Findings on the plan
        CMFB storage charged directly.
      - ``wake`` and ``wake_third``, with both summing nodes of every OTA set 50 mV apart
        by .ic
-     - Every code from 610.5 ns (tt, fast) and 610.9 ns (slow) after release lies within
-       1 LSB of the settled code, for both inputs (limit 1000 ns).
+     - Every code from 630.5 ns (tt, fast) and 630.9 ns (slow) after release lies within
+       1 LSB of the settled code, for both inputs (limit 1000 ns), clean-clone CI run of
+       8bdbdf5, codes read on D[7:0] of the correction logic. The CI run of b4eefb5 gave
+       610.5 and 610.9 ns, read from the stage bits with a latency of four clocks.
    * - R8
      - Window end and VALID can run ahead of the bias.
      - serious
@@ -138,7 +145,8 @@ Second reading of the plan
      - serious
      - A second wake run at +Vr/3, where every residue is +-Vr/3.
      - ``wake_third`` at every corner (row wake_third)
-     - 610.5 ns at tt and fast, 610.9 ns at slow (limit 1000 ns); settled code 170.
+     - 630.5 ns at tt and fast, 630.9 ns at slow (limit 1000 ns); settled code 170
+       (clean-clone CI run of 8bdbdf5).
    * - S4
      - A coarse ramp can hide a reversal at the first-stage thresholds.
      - serious
@@ -287,8 +295,9 @@ another run.
        range. PD resets every one of those registers. No power-on reset is added.
      - ``powerup``: supplies, references and input ramp from zero in 500 ns with PD
        following the supply, released at 700 ns (rows powerup and powerup_valid_codes)
-     - 610.50, 610.84 and 610.50 ns at tt, slow and fast from release to every later code
-       within 1 LSB, and no code with VALID high outside 1 LSB (settled code 192).
+     - 630.50, 630.87 and 630.50 ns at tt, slow and fast from release to every later code
+       within 1 LSB, and no code with VALID high outside 1 LSB (settled code 192), in the
+       clean-clone CI run of 8bdbdf5.
    * - D6
      - The clock port allows a duty cycle of 45 to 55 %, and every bench ran at 50 %.
      - moderate
@@ -306,7 +315,8 @@ another run.
      - The record runs to 3 us and the figure is the mean of the last ten clocks; the
        ten before must agree within 2 %.
      - ``sleep`` at fast (rows sleep_current and sleep_settled)
-     - 3.85 uA (limit 10 uA), 1.40 % from the clocks before.
+     - 5.38 uA (limit 10 uA), 1.00 % from the clocks before, in the clean-clone CI run of
+       8bdbdf5 with the routed logic (3.85 uA and 1.40 % in that of b4eefb5, before it).
    * - D8
      - The switched transient of ``ota_ac`` found its operating point only by ngspice's
        transient fallback at the slow corner, as did ``ota_step`` at tt and slow.
@@ -330,7 +340,8 @@ The same reading noted three cases below the serious level.
 
 * The bias start-up bench loads vbp with about six times the macro's mirror gates, so
   its ready time is longer than the macro's. Not changed: the whole-converter benches
-  carry the real load, and there the codes are good 610 ns after release.
+  carry the real load, and there the codes are good 630.5 to 630.9 ns after release
+  (clean-clone CI run of 8bdbdf5).
 * The comparator offset fixture has one comparator on its threshold taps, where six
   share each tap in the converter, about 10 mV more kickback by estimate. Not yet
   covered: the fixture keeps one comparator, and the offset of 21.2 mV (mean minus 3 sigma,
@@ -383,7 +394,8 @@ benches. The fixes were then run as the last column says.
      - minor
      - The benches hold the flow's routed netlist.
      - ``sleep`` at fast, ``power`` at tt
-     - See the design note on the flow for the figures.
+     - In the clean-clone CI run of 8bdbdf5, sleep at fast: 5.38 uA, of which 1.43 uA
+       from VDDD; power at tt: 6.15 mW, of which 0.057 mW from VDDD (transistors).
    * - L3
      - The logic's inputs come from VDDA cells without a level shifter. With VDDA at
        1.08 V and VDDD at 1.32 V the reset input inverter is held partly on in power-down
@@ -411,7 +423,8 @@ benches. The fixes were then run as the last column says.
      - minor
      - All three are written from the clean-clone CI run with the logic.
      - README's table
-     - Done with the CI run that the README names.
+     - README, datasheet and this review give the figures of the clean-clone CI run of
+       8bdbdf5: wake-up 630.5 to 630.9 ns, VALID at 670.5 ns, 6.15 mW, 5.38 uA.
 
 Claims checked and dropped:
 

@@ -236,6 +236,10 @@ latter from a copy of the tree in which ``correction`` held only a 1 GOhm resist
 on each output. The earlier CI run (commit b4eefb5) took 376 s and 484 s for the
 two benches, without the logic.
 
+In the clean-clone CI run of 8bdbdf5 the same two benches gave 5.383 uA at fast, of
+which 1.434 uA from VDDD, and 6.146 mW at tt, of which 0.057 mW from VDDD, and the flow
+bench gave the figures of the Results section above (62 s).
+
 The routed logic's power-down leakage at 85 C on the fast corner is 1.43 uA, over
 the 1.0 uA planned for it in the power-down budget, while the whole sleep current
 stays at 5.29 uA against the specification's 10 uA. Its switching at tt costs

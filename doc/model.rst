@@ -202,6 +202,9 @@ Over the five samples the stage offset o ran from -4.2 to +12.7 mV and o_sh from
 +8.8 mV, both well inside the redundancy, and the model SNDR moved by 0.4 dB. Each run
 took 54 to 64 s of one core (347 s of CPU for the six runs, 177 s on two cores).
 
+The clean-clone CI run of 8bdbdf5 gave the same figures as the table above, to the
+digits shown, over its nominal run and five samples at slow.
+
 Row model_sndr_corners holds the model at every corner with nominal devices, from the same
 run at slow and from ``signoff sim signoff/dunpac.toml model --corner tt,fast --samples 0
 -j 2``:
@@ -313,7 +316,12 @@ ports and 20 fF on each D output. The codes come from the stage bits in both. Th
 XSPICE devices of d_cosim set trtol to 1 for the whole run, which took 52136 time points
 against 22498, and the transistor SNDR moved by 0.86 dB between the two, while the model
 followed it within 0.1 dB each time. The block runs take about 60 s of the bench's time.
-The bench allows 90 minutes.
+
+The deck now sets ``xtrtol=7``, which keeps trtol at 7 beside d_cosim. In the clean-clone
+CI run of 8bdbdf5 (d_cosim correction, 24625 time points, 1398 s) the transistors gave
+48.55 dB and the model without noise 48.47 dB, a difference of 0.07 dB, with 6 of the 64
+codes differing by 1 LSB and 0.054 mV rms between the held values. The bench allows
+60 minutes.
 
 In the stand-in run, the five codes that differ lie within 0.17 mV (input-referred) of a
 code edge, and stage 1's residue in the transistor record lies within 0.23 mV of the

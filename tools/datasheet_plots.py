@@ -13,43 +13,42 @@ import numpy as np  # noqa: E402
 
 from dunpac.correction import OUTPUT_COLUMNS  # noqa: E402
 from dunpac.records import RecordError, read_record  # noqa: E402
+from dunpac.wake import output_reads  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 RELEASE_NS = 100.0  # power-down release in the wake bench
+PERIOD_NS = 40.0
+SUPPLY = {"tt": 1.2, "slow": 1.08, "fast": 1.32}  # VDDA and VDDD of each corner, V
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 3.0, 110
 
 
-def read_codes(path):
-    """(out_ns, code, valid) columns of a wake run's codes.txt."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from error
-    if not rows:
-        raise RecordError(f"{path} holds no codes")
-    try:
-        out_ns = np.array([float(row[0]) for row in rows])
-        codes = np.array([int(row[1]) for row in rows])
-        valid = np.array([int(row[-1]) for row in rows])
-    except (ValueError, IndexError) as error:
-        raise RecordError(f"{path} has a line that is not 'out_ns code reference valid': {error}") from error
-    return out_ns, codes, valid
+def wake_reads(path, supply):
+    """(ns after release, code, VALID) read a quarter clock after every rising CLK edge of a wake record."""
+    record = read_record(path, ["clk", "valid"] + OUTPUT_COLUMNS)
+    reads = output_reads(record, supply, PERIOD_NS * 1e-9, RELEASE_NS * 1e-9)
+    instants = np.array([edge * 1e9 + PERIOD_NS / 4 - RELEASE_NS for edge, _, _ in reads])
+    codes = np.array([code for _, code, _ in reads])
+    valid = np.array([int(valid) for _, _, valid in reads])
+    return instants, codes, valid
 
 
 def wake_codes(run, out):
     figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
     for corner, marker in zip(CORNERS, ("o", "s", "^")):
-        out_ns, codes, valid = read_codes(os.path.join(run, "spec", "wake", corner, "codes.txt"))
-        axes.plot(out_ns, codes, marker=marker, markersize=4, linewidth=0.8, label=corner)
-        axes.axvline(out_ns[np.argmax(valid)], color=axes.lines[-1].get_color(), linestyle=":", linewidth=0.8)
+        path = os.path.join(run, "spec", "wake", corner, "wake.txt")
+        instants, codes, valid = wake_reads(path, SUPPLY[corner])
+        line, = axes.plot(instants, codes, marker=marker, markersize=4, linewidth=0.8, fillstyle="none",
+                          label=f"{corner} (filled: VALID high)")
+        axes.plot(instants[valid == 1], codes[valid == 1], marker=marker, markersize=4, linestyle="none",
+                  color=line.get_color())
     settled = codes[-1]
     axes.axhspan(settled - 1, settled + 1, color="0.85", label="settled code +-1 LSB")
     axes.axvline(1000, color="k", linewidth=0.8)
     axes.set_xlabel("time after power-down release, ns")
     axes.set_ylabel("D[7:0]")
     axes.set_xlim(0, 1400)
-    axes.set_title("wake-up, DC input at three-quarter scale (transistors; dotted: VALID rises)", fontsize=9)
+    axes.set_ylim(0, 256)
+    axes.set_title("wake-up, DC input at three-quarter scale (transistors, logic in d_cosim)", fontsize=9)
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(out)

@@ -15,22 +15,34 @@ A bottom-plate sample-and-hold feeds six identical 1.5-bit flip-around MDAC stag
 
 ## Results
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, on this 8-core machine
-(commit b4eefb5). Every configuration in `signoff/` was run; the verdicts were SIGNOFF PASS for each of the five drawn cells (nswitch, tgate, mdac_caps, comparator, ota) and SIGNOFF OPEN for dunpac, and `.ci/run` exited 0.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, on this 8-core machine
+(commit 8bdbdf5). Every configuration in `signoff/` was run, and `.ci/run` exited 0.
+The verdict was SIGNOFF PASS for each of the five drawn cells (nswitch, tgate, mdac_caps,
+comparator, ota) and SIGNOFF PASS for dunpac, with every row of the lock judged and met.
+`signoff/pending` still holds two items that signoff does not judge, and `make test`
+prints them: the parts of the first stage that are not drawn yet (layout) and the convert
+run's time at slow, over its plan (convert_time_slow). The macro is therefore not signed
+off as a whole until they go.
 The table below is printed by `python3 tools/results_table.py build/signoff/dunpac` from
 that run's folder, and lists every row of `signoff/dunpac.toml` with its figure at each
 corner (and at each `at` point or as the statistic of its mismatch samples).
 
 Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C), fast (ff, bcs
 passives, 1.32 V, 85 C). Figures are at transistor level with nominal devices unless
-the row takes mismatch samples. In every bench the five drawn cells (ota, comparator,
-mdac_caps, tgate, nswitch) are their extracted netlists, with their fingers merged back
-(`make extracted`). The netlist column is signoff's: "schematic" where the bench also
-holds a cell that is not drawn yet (bias, clock generator, vcmi_gen, ladder, stage
-decoder, flash register, S/H input switch), which is the case in every bench of the
-whole converter and of the stage, and "configured" where every cell of the bench is drawn and simulated from the merged
-netlist that the configuration names (tgate_ron). No figure of the table comes from a
-schematic of a drawn cell.
+the row takes mismatch samples, except the rows model_sndr, model_sndr_stretch and
+model_sndr_corners, which come from the Python model with its parameters from block runs
+at that corner and sample, and model_agreement, which holds the model against the
+transistors. In every bench the five drawn cells (ota, comparator, mdac_caps, tgate,
+nswitch) are their extracted netlists, with their fingers merged back (`make
+extracted`). The netlist column is signoff's: "schematic" where the bench also holds a
+cell that is not drawn yet (bias, clock generator, vcmi_gen, ladder, stage decoder, flash
+register, S/H input switch), which is the case in every bench of the whole converter, of
+the stage and of the model, and "configured" where the bench simulates only what its
+configuration names (the drawn tgate in tgate_ron, the RTL in the logic bench, the routed
+logic in the flow bench). No figure of the table comes from a schematic of a drawn cell.
+The logic and flow rows carry signoff's label tt but run without an analog corner: the
+logic bench runs the RTL in Icarus, and the flow bench times the routed logic at the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
 | Row | Limit | Figures (corner: value) | Unit | Netlist | Status |
 |---|---|---|---|---|---|
@@ -41,21 +53,30 @@ schematic of a drawn cell.
 | ota_dc_gain | at least 60 | tt: 68.62; slow: 68.99; fast: 66.15 | dB | schematic | pass |
 | ota_phase_margin | at least 60 | tt: 86.55; slow: 85.82; fast: 85.62 | deg | schematic | pass |
 | cmfb_phase_margin | at least 45 | tt: 82.69; slow: 82; fast: 82.97 | deg | schematic | pass |
-| stage_settling | at most 0.2 | tt: 0.0134; slow: 0.1268; fast: 0.0077 | % | schematic | pass |
+| stage_settling | at most 0.2 | tt: 0.0137; slow: 0.1259; fast: 0.0081 | % | schematic | pass |
 | comparator_offset | at least -60, at most 60 | tt, 3sigma of 40 samples: -21.18; tt, 3sigma of 40 samples: 18.61 | mV | schematic | pass |
-| active_power | at most 9 | tt: 6.077 | mW | schematic | pass |
-| sleep_current | at most 10 | fast: 3.849 | uA | schematic | pass |
-| wake | at most 1000 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | pass |
-| wake_stretch | at most 400 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | stretch, missed |
+| active_power | at most 9 | tt: 6.146 | mW | schematic | pass |
+| sleep_current | at most 10 | fast: 5.383 | uA | schematic | pass |
+| wake | at most 1000 | tt: 630.5; slow: 630.9; fast: 630.5 | ns | schematic | pass |
+| wake_stretch | at most 400 | tt: 630.5; slow: 630.9; fast: 630.5 | ns | schematic | stretch, missed |
 | bias_startup | at most 500 | tt: 130.9; slow: 167; fast: 110.1 | ns | schematic | pass |
-| wake_third | at most 1000 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | pass |
+| model_sndr | at least 45 | slow sample 1: 48.39; slow sample 2: 48.15; slow sample 3: 48.47; slow sample 4: 48.58; slow sample 5: 48.26 | dB | schematic | pass |
+| model_sndr_stretch | at least 47 | slow sample 1: 48.39; slow sample 2: 48.15; slow sample 3: 48.47; slow sample 4: 48.58; slow sample 5: 48.26 | dB | schematic | stretch, met |
+| model_agreement | at most 1.5 | tt: 0.072 | dB | schematic | pass |
+| logic_mismatches | at most 0 | tt: 0 | codes | configured | pass |
+| logic_codes_checked | at least 1000 | tt: 2897 | codes | configured | pass |
+| logic_reset | at most 0 | tt: 0 | bits | configured | pass |
+| flow_violations | at most 0 | tt: 0 | markers | configured | pass |
+| flow_slack_slow | at least 0 | tt: 0.2608 | ns | configured | pass |
+| flow_slack_fast | at least 0 | tt: 0.1114 | ns | configured | pass |
+| wake_third | at most 1000 | tt: 630.5; slow: 630.9; fast: 630.5 | ns | schematic | pass |
 | wake_valid_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
 | wake_third_valid_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
-| powerup | at most 1000 | tt: 610.5; slow: 610.8; fast: 610.5 | ns | schematic | pass |
+| powerup | at most 1000 | tt: 630.5; slow: 630.9; fast: 630.5 | ns | schematic | pass |
 | powerup_valid_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
 | stage_dac_agreement | at most 0 | tt: 0; slow: 0; fast: 0 | cases | schematic | pass |
-| stage_memory | at most 1 | tt: 0.008; slow: 0.173; fast: 0.012 | mV | schematic | pass |
-| sleep_settled | at most 2 | fast: 1.405 | % | schematic | pass |
+| stage_memory | at most 1 | tt: 0.009; slow: 0.171; fast: 0.011 | mV | schematic | pass |
+| sleep_settled | at most 2 | fast: 1.001 | % | schematic | pass |
 | switch_on_resistance | at most 2000 | slow: 1355 | ohm | configured | pass |
 | sh_switch_spread | at most 220 | slow: 192.3 | ohm | schematic | pass |
 | comparator_offset_slow | at least -60, at most 60 | slow, 3sigma of 40 samples: -21.15; slow, 3sigma of 40 samples: 17.26 | mV | schematic | pass |
@@ -65,24 +86,18 @@ schematic of a drawn cell.
 | ota_swing_gain | at least 60 | tt residue=-0.37: 67.28; tt residue=0.37: 67.28; slow residue=-0.37: 67.52; slow residue=0.37: 67.51; fast residue=-0.37: 62.81; fast residue=0.37: 62.81 | dB | schematic | pass |
 | ota_swing_phase_margin | at least 60, at most 180 | tt residue=-0.5: 86.77; tt residue=0.5: 86.63; slow residue=-0.5: 87.82; slow residue=0.5: 87.95; fast residue=-0.5: 87.04; fast residue=0.5: 84.93 | deg | schematic | pass |
 | sah_phase_margin | at least 60 | tt: 73.94; slow: 73.08; fast: 70.3 | deg | schematic | pass |
-| sah_settling | at most 0.2 | slow: 0.0028; fast: 0.0038 | % | schematic | pass |
-| sah_linearity | at most 1 | tt: 0.0288; slow: 0.0229; fast: 0.0603 | mV | schematic | pass |
+| sah_settling | at most 0.2 | slow: 0.0028; fast: 0.0016 | % | schematic | pass |
+| sah_linearity | at most 1 | tt: 0.0313; slow: 0.0738; fast: 0.0801 | mV | schematic | pass |
 | ota_swing_gain_low_supply | at least 60 | fast residue=-0.37 vdd=1.08: 60.42; fast residue=0.37 vdd=1.08: 60.42 | dB | schematic | pass |
 | ota_op_common_mode | at most 1 | tt residue=-0.37: 0.09855; tt residue=0.37: 0.09812; slow residue=-0.37: 0.1003; slow residue=0.37: 0.0996; fast residue=-0.37: 0.08967; fast residue=0.37: 0.08987 | mV | schematic | pass |
 | ota_op_common_mode_low_supply | at most 1 | fast residue=-0.37 vdd=1.08: 0.09377; fast residue=0.37 vdd=1.08: 0.09474 | mV | schematic | pass |
 | sah_op_common_mode | at most 1 | tt: 0.1316; slow: 0.08843; fast: 0.1267 | mV | schematic | pass |
-| model_sndr |  | not measured |  |  | open (signoff/pending) |
-| model_agreement |  | not measured |  |  | open (signoff/pending) |
-| logic_mismatches |  | not measured |  |  | open (signoff/pending) |
-| logic_codes_checked |  | not measured |  |  | open (signoff/pending) |
-| logic_reset |  | not measured |  |  | open (signoff/pending) |
-| flow_violations |  | not measured |  |  | open (signoff/pending) |
-| flow_slack_slow |  | not measured |  |  | open (signoff/pending) |
-| flow_slack_fast |  | not measured |  |  | open (signoff/pending) |
-| model_sndr_stretch |  | not measured |  |  | stretch, not measured |
+| convert_logic_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| wake_logic_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| wake_third_logic_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| powerup_logic_codes | at most 0 | tt: 0; slow: 0; fast: 0 | codes | schematic | pass |
+| model_sndr_corners | at least 45 | tt: 48.91; slow: 48.55; fast: 48.44 | dB | schematic | pass |
 
-Rows that fail stand in `signoff/pending` with their best figure, so the verdict is
-SIGNOFF OPEN; the parts not built yet (model, correction logic, flow) stand there too.
 The same run judged each drawn cell in its own configuration:
 
 | Cell | Area, um2 | Wiring, fF | DRC | LVS | Own row, tt / slow / fast |
@@ -93,57 +108,70 @@ The same run judged each drawn cell in its own configuration:
 | comparator | 660.40 | 34.45 | clean | 21 devices, 9 ports match | comparator_balance: -2.72 / -3.02 / -2.84 mV (within 10) |
 | ota | 4496.94 | 443.99 | clean | 59 devices, 19 ports match | ota_loop_phase_margin: 85.7 / 92.3 / 79.4 deg (at least 60) |
 
-The layout is drawn by `layout/first_stage.py` (the design note "Layout of the first stage" has the matching of each
-cell and the pictures). One copy of each cell adds up to 9203.6 um2, and the cells of
-one stage (ten tgates, two nswitches, the capacitor array, two comparators and the OTA)
-to 10613.4 um2, without the stage decoder and the wiring between cells. The whole macro
-is not put together yet, so its area is not known. The planted layout fault of
-signoff/mdac_caps.toml (the bottom-plate track of Cf on the p side given the y of the Cs
-track, which shorts Cs to Cf) was caught by LVS, and the planted circuit fault of
-signoff/dunpac.toml (the bias settling guard resistor drawn at a tenth of its length) by
-row bias_ready_order, in the same run.
+The layout is drawn by `layout/first_stage.py` (the design note "Layout of the first
+stage" has the matching of each cell and the pictures). One copy of each cell adds up to
+9203.6 um2, and the cells of one stage (ten tgates, two nswitches, the capacitor array,
+two comparators and the OTA) to 10613.4 um2, without the stage decoder and the wiring
+between cells. The whole macro is not put together yet, so its area is an estimate:
+about 0.21 mm2 (208787 um2) from `python3 -m tools.area_estimate --logic-um2 7887` on
+this run's cell reports, which counts each drawn cell at its layout area, each other cell
+at twice the drawn area of its devices, the correction logic at its routed core, and the
+sum times 1.3 for wiring. Both factors are assumptions.
+
+The four planted faults were each caught in the same run:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| `tests/faults/mdac_track_short.patch`: the bottom-plate track of Cf on the p side given the y of the Cs track, which shorts Cs to Cf | mdac_caps | LVS: the ports csp and cfp are shorted |
+| `tests/faults/bias_guard_short.patch`: the bias settling guard resistor drawn at a tenth of its length | dunpac | bias_ready_order: 1 flag at each corner (at most 0) |
+| `tests/faults/sah_switch_length.patch`: both devices of the S/H input switch at L = 3 um in place of 0.3 um | dunpac | model_sndr: 42.93 to 43.31 dB over the five slow samples (at least 45) |
+| `tests/faults/logic_stage3_short.patch`: stage 3 of the correction logic delayed by two registers, not three | dunpac | logic_mismatches: 1836 of 2897 codes (at most 0) |
 
 ## CPU time of CI
 
 Each ngspice run is one thread, and `signoff run` runs up to eight at once on the eight
-cores. The times below are the wall time of each run, from its deck being written to its
-log's last write, in the run above (printed by `tools/results_table.py`). All eight cores
-were busy for most of the run, so they are close to CPU time.
+cores. The times below are the wall time of each run, from its deck (or a command bench's
+command line) being written to its log's last write, in the run above (printed by
+`tools/results_table.py`). A command bench's run holds every block deck it runs one
+after another. All eight cores were busy for most of the run, so the times are close to
+CPU time.
 
 | Bench | Runs | Longest run, s | Sum of runs, s |
 |---|---|---|---|
-| convert | 3 | 3524 | 10460 |
-| powerup | 3 | 780 | 2310 |
-| wake_third | 3 | 747 | 2215 |
-| wake | 3 | 736 | 2182 |
-| stage_settle | 3 | 525 | 1520 |
-| power | 1 | 484 | 484 |
-| sah_hold | 3 | 380 | 1072 |
-| sleep | 1 | 376 | 376 |
-| ota_ac | 17 | 61 | 823 |
-| sah_ac | 3 | 41 | 111 |
-| comparator_speed | 3 | 37 | 107 |
-| comparator_offset | 80 | 33 | 1863 |
-| bias_startup | 3 | 14 | 39 |
-| tgate_ron | 1 | 0 | 0 |
+| convert | 3 | 2788 | 8157 |
+| agreement | 1 | 1398 | 1398 |
+| power | 1 | 816 | 816 |
+| wake | 3 | 636 | 1861 |
+| sleep | 1 | 605 | 605 |
+| powerup | 3 | 548 | 1584 |
+| wake_third | 3 | 542 | 1607 |
+| stage_settle | 3 | 349 | 1029 |
+| sah_hold | 3 | 176 | 520 |
+| model | 8 | 69 | 475 |
+| flow | 1 | 62 | 62 |
+| ota_ac | 17 | 43 | 614 |
+| comparator_speed | 3 | 32 | 92 |
+| sah_ac | 3 | 28 | 82 |
+| comparator_offset | 80 | 25 | 1630 |
+| bias_startup | 3 | 15 | 46 |
+| logic | 1 | 1 | 1 |
 | tgate_sh_ron | 1 | 0 | 0 |
+| tgate_ron | 1 | 0 | 0 |
 
-The whole of `.ci/run` took 3650 s (60 min 50 s), under the 75 minutes allowed and over
-the aim of 30. The dunpac configuration took 3527 s, set by the convert runs: 3524 s
-(58.7 min) at slow for 170 clocks, 193936 Newton iterations and 43349 time points. That is
-over the 40 minutes planned for it, and the item stands in `signoff/pending`
-(convert_time_slow). The same deck, with the same iterations and time points, took
-2967 s in the CI run of commit a147832 earlier that day and 2203 s with two to five other
-runs on the machine before that: this machine's speed moved by 1.6 times over the day for
-the same work, and every bench of this run took longer than in that one (wake 736 against
-427 s, stage_settle 525 against 273 s). The design note on simulation time gives where a
-clock's time goes and the three attempts at a cheaper clock: the points follow the number
-of gates switching in sequence on each clock edge, not their speed, so the levers left are
-fewer devices or fewer gates in sequence, changes of circuits that the correction logic is
-built against. Each bench's time-out is at least 1.5 times its longest run above: 90
-minutes for convert (1.53 times), 30 minutes for the other whole-converter benches,
-stage_settle and sah_hold (2.3 times or more), and signoff's default of 30 minutes for the
-short ones (61 s at most).
+The whole of `.ci/run` took 3109 s (51 min 49 s), under the 75 minutes allowed and over
+the aim of 30. The dunpac configuration's spec check took 2791 s, set by the convert run
+at slow: 2788 s (46.5 min) for 171 clocks, 207450 Newton iterations and 46928 time
+points. That is over the 40 minutes planned for it, and the item stands in
+`signoff/pending` (convert_time_slow). The same deck before the correction logic ran
+beside it took 3524 s in the CI run of commit b4eefb5 and 2967 s in that of a147832, for
+193936 iterations and 43349 time points, so this machine's speed moves by more than the
+logic's cost from one run to the next. The design note on simulation time gives where a
+clock's time goes and the three attempts at a cheaper clock. Each bench's time-out is at
+least 1.5 times its longest run above: 100 minutes for convert (2.2 times), 60 minutes
+for agreement (2.6 times), 30 minutes for the other whole-converter benches,
+stage_settle and sah_hold (2.2 times or more, power at 816 s the closest), 15 minutes for
+flow (62 s), and signoff's default of 30 minutes for the short ones and the model (69 s
+at most).
 
 ## Use
 
