@@ -18,7 +18,8 @@ A bottom-plate sample-and-hold feeds six identical 1.5-bit flip-around MDAC stag
 Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-24, on this 8-core machine
 (commit 8bdbdf5). Every configuration in `signoff/` was run, and `.ci/run` exited 0.
 The verdict was SIGNOFF PASS for each of the five drawn cells (nswitch, tgate, mdac_caps,
-comparator, ota) and SIGNOFF PASS for dunpac, with every row of the lock judged and met.
+comparator, ota) and SIGNOFF PASS for dunpac: every row was judged, and every row was met
+but the stretch row wake_stretch (630.9 ns at worst against 400 ns), which gates nothing.
 `signoff/pending` still holds two items that signoff does not judge, and `make test`
 prints them: the parts of the first stage that are not drawn yet (layout) and the convert
 run's time at slow, over its plan (convert_time_slow). The macro is therefore not signed
