@@ -38,6 +38,13 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(RecordError):
             datasheet_plots.wake_reads(os.path.join(CASES, "absent.txt"), synthetic.SUPPLY)
 
+    def test_timing_without_valid_fails(self):
+        folder = os.path.join(self.folder, "spec", "wake", "tt")
+        os.makedirs(folder)
+        synthetic.write_record(synthetic.record_for([([0] * 6, 0)] * 3), os.path.join(folder, "wake.txt"))
+        with self.assertRaises(RecordError):
+            datasheet_plots.timing(self.folder, os.path.join(self.folder, "timing.png"))
+
     def test_garbled_curve_fails(self):
         with self.assertRaises(RecordError):
             datasheet_plots.read_columns(os.path.join(CASES, "sndr_garbled.csv"))

@@ -58,8 +58,8 @@ def wake_codes(run, out):
 def timing(run, out, corner="tt"):
     record = read_record(os.path.join(run, "spec", "wake", corner, "wake.txt"), ["valid"] + OUTPUT_COLUMNS)
     time_ns = record["time"] * 1e9
-    supply = float(np.max(record["valid"]))
-    if supply <= 0:
+    supply = SUPPLY[corner]
+    if np.max(record["valid"]) < supply / 2:
         raise RecordError("VALID never rises in the record")
     bits = np.array([record[name] > supply / 2 for name in OUTPUT_COLUMNS])
     code = sum(bits[position].astype(int) << (len(OUTPUT_COLUMNS) - 1 - position)
