@@ -13,7 +13,7 @@ transistors or from the model. Transistor figures are from the schematic of the 
 converter, in which the five drawn cells of the first stage (OTA, comparator, capacitor
 array, MDAC and summing-node switches) are their extracted netlists and the other cells
 are schematics. Model figures are from the Python model of the pipeline, whose parameters
-come from block runs at the same corner. Unless a row says otherwise, all figures are from
+come from block runs of the same netlists at the same corner. Unless a row says otherwise, all figures are from
 the run of ``.ci/run`` on a clean clone of commit 8bdbdf5 on 2026-12-24, whose full
 table is in the README.
 
@@ -99,55 +99,55 @@ Electrical characteristics
      -
      -
      - 1.5 (difference)
-     - transistors and model (agreement, row model_agreement)
+     - schematic with the drawn cells extracted, and model (agreement, row model_agreement)
    * - ramp across both first-stage thresholds
      - monotonic, 95 codes
      - monotonic, 95 codes
      - monotonic, 95 codes
      - no reversal, 90 to 102 codes
-     - transistors (convert)
+     - schematic, drawn cells extracted (convert)
    * - active power at 25 MS/s, every supply and reference pin, mW
      - 6.15
      -
      -
      - 9 at tt
-     - transistors (power)
+     - schematic, drawn cells extracted (power)
    * - power-down current, clock running, every supply and reference pin, uA
      -
      -
      - 5.38
      - 10 at fast
-     - transistors (sleep)
+     - schematic, drawn cells extracted (sleep)
    * - wake-up, DC input at three-quarter scale, ns
      - 630.5
      - 630.9
      - 630.5
      - 1000 (stretch 400, missed)
-     - transistors (wake)
+     - schematic, drawn cells extracted (wake)
    * - wake-up, DC input at +Vr/3, ns
      - 630.5
      - 630.9
      - 630.5
      - 1000
-     - transistors (wake_third)
+     - schematic, drawn cells extracted (wake_third)
    * - wake-up after power-up, ns
      - 630.5
      - 630.9
      - 630.5
      - 1000
-     - transistors (powerup)
+     - schematic, drawn cells extracted (powerup)
    * - VALID rise after release, ns
      - 670.5
      - 670.5
      - 670.5
      - no code with VALID high more than 1 LSB off (0 found)
-     - transistors (wake, wake_third, powerup)
+     - schematic, drawn cells extracted (wake, wake_third, powerup)
    * - bias start-up to within 2 % of final, ns
      - 130.9
      - 167.0
      - 110.1
      - 500
-     - transistors (bias_startup)
+     - schematic of the bias and the 0.25 V line (bias_startup)
 
 Wake-up is counted from the fall of PD to the first code after which every code lies
 within 1 LSB of the settled code, for a DC input at three-quarter scale (+0.252 V, wake)
