@@ -174,6 +174,13 @@ stage_settle and sah_hold (2.2 times or more, power at 816 s the closest), 15 mi
 flow (62 s), and signoff's default of 30 minutes for the short ones and the model (69 s
 at most).
 
+A second clean-clone run of `.ci/run`, of commit a9d8384 (this README and the datasheet
+with the figures above, the datasheet plot script, and signoff/pending), exited 0 in 2693 s
+(44.9 min) with the same verdicts and the same figure for every row of the table above.
+Its convert run at slow took 2382 s (39.7 min) and every other bench less than in the
+run above. Its clone had no `../shared` beside it, so signoff printed its lock check as
+not applicable there, where the run above passed it.
+
 ## Use
 
     make convert    # the converter turns the ramp into codes at tt and prints the codes and figures
