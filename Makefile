@@ -47,7 +47,7 @@ build/logic/correction.vvp: rtl/correction.sv
 
 # GDS of the drawn cells, never committed
 layout:
-	$(PYTHON) layout/first_stage.py --out build/gds $(DRAWN)
+	$(PYTHON) layout/draw.py --out build/gds $(DRAWN)
 
 # extracted netlists of the drawn cells with their fingers merged, for the converter's
 # benches; Magic gives one device a finger, which the simulator evaluates one by one

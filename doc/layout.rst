@@ -1,8 +1,9 @@
 Layout of the first stage
 =========================
 
-The leaf cells of the first stage are drawn by one Python script,
-``layout/first_stage.py``, with its helpers in ``layout/parts.py``. The kit's PCells
+Each drawn cell of the first stage has a gdstk script of its own under ``layout/``
+(``layout/ota.py`` draws the OTA), with the shared helpers in ``layout/parts.py``, and
+``layout/draw.py`` writes the cells named on its command line. The kit's PCells
 (nmos, pmos, cmim, ptap1, ntap1) are made through the klayout module one at a time and
 read into gdstk, which places them and draws every wire, tie and label. ``make layout``
 writes ``build/gds/{cell}.gds``, and ``make pictures`` renders the small views in this
@@ -15,7 +16,7 @@ wherever a bench holds it. The decision register and the S/H switch are still sc
 
 Conventions
 -----------
-Every cell is drawn with the same script and helpers, so the rules are collected here.
+Every cell is drawn with the same helpers, so the rules are collected here.
 
 * A ``Mos`` is placed by the lower left corner of its active area, optionally mirrored
   left to right. It knows its S/D strips and gates, so wiring is written against them.

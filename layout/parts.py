@@ -241,3 +241,17 @@ def riser(cell, x, start, end, track_layer="metal3"):
 def track(cell, y, x0, x1, layer="metal3"):
     """Horizontal track on M3 that reaches past the via pads at both ends."""
     return hwire(cell, layer, min(x0, x1) - 0.145, max(x0, x1) + 0.145, y)
+
+
+def substrate_tie(cell, kit, x, y):
+    """ptap1 at (x, y); returns its M1 rectangle."""
+    tie = kit.device("ptap1", w="0.78u", l="0.78u")
+    cell.add(gdstk.Reference(tie, (x, y)))
+    return (x + 0.14, y + 0.09, x + 0.64, y + 0.69)
+
+
+def well_tie(cell, kit, x, y):
+    """ntap1 at (x, y), 1 um wide for NBL.a; returns its M1 rectangle."""
+    tie = kit.device("ntap1", w="1u", l="0.78u")
+    cell.add(gdstk.Reference(tie, (x, y)))
+    return (x + 0.08, y + 0.09, x + 0.92, y + 0.69)

@@ -109,7 +109,7 @@ The same run judged each drawn cell in its own configuration:
 | comparator | 660.40 | 34.45 | clean | 21 devices, 9 ports match | comparator_balance: -2.72 / -3.02 / -2.84 mV (within 10) |
 | ota | 4496.94 | 443.99 | clean | 59 devices, 19 ports match | ota_loop_phase_margin: 85.7 / 92.3 / 79.4 deg (at least 60) |
 
-The layout is drawn by `layout/first_stage.py` (the design note "Layout of the first
+The layout is drawn by the scripts under `layout/`, one a cell (the design note "Layout of the first
 stage" has the matching of each cell and the pictures). One copy of each cell adds up to
 9203.6 um2, and the cells of one stage (ten tgates, two nswitches, the capacitor array,
 two comparators and the OTA) to 10613.4 um2, without the stage decoder and the wiring
