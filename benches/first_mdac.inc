@@ -36,7 +36,7 @@ rinp inpsource vinp 50
 rinn innsource vinn 50
 
 * FIRST MDAC
-xcaps sump csp cfp sumn csn cfn mdac_caps
+xcaps sump csp cfp sumn csn cfn 0 mdac_caps
 xholdp sump vcmi hold 0 nswitch
 xholdn sumn vcmi hold 0 nswitch
 xsamplecsp csp vinp phi2 phi2b vdd 0 tgate
@@ -67,7 +67,7 @@ xdut gatep gaten outp outn vcmota vbp vbn phi1 phi1b phi2 phi2b rst rstb wake wa
 * NEXT STAGE SAMPLING
 xnextp outp nextp phi1 phi1b vdd 0 tgate
 xnextn outn nextn phi1 phi1b vdd 0 tgate
-xnextcaps nextsump nextp nextp nextsumn nextn nextn mdac_caps
+xnextcaps nextsump nextp nextp nextsumn nextn nextn 0 mdac_caps
 xnextholdp nextsump vcmi phi1e 0 nswitch
 xnextholdn nextsumn vcmi phi1e 0 nswitch
 * two comparator gates and wiring per output, estimated

@@ -51,7 +51,7 @@ rinn innsource vinn 50
 
 * SAMPLE-AND-HOLD
 * circuits/sah.spice with the OTA inputs brought out for the probes
-xcap sump botp botp sumn botn botn mdac_caps
+xcap sump botp botp sumn botn botn 0 mdac_caps
 xinswitchp vinp botp sample sampleb 0 tgate_sh
 xinswitchn vinn botn sample sampleb 0 tgate_sh
 xsumswitchp sump vcmi sum 0 nswitch
@@ -83,7 +83,7 @@ xnextsp outp nextsp hold holdb vdd 0 tgate
 xnextfp outp nextfp hold holdb vdd 0 tgate
 xnextsn outn nextsn hold holdb vdd 0 tgate
 xnextfn outn nextfn hold holdb vdd 0 tgate
-xnextcaps nextsump nextsp nextfp nextsumn nextsn nextfn mdac_caps
+xnextcaps nextsump nextsp nextfp nextsumn nextsn nextfn 0 mdac_caps
 xnextsump nextsump vcmi holde 0 nswitch
 xnextsumn nextsumn vcmi holde 0 nswitch
 cnextsp nextsp 0 10f

@@ -1,5 +1,6 @@
 * MDAC capacitors, 100 fF cap_cmim units, Cs = Cf = 200 fF per side
-.subckt mdac_caps topp csp cfp topn csn cfn
+* vss ties the dummy units of the drawn array
+.subckt mdac_caps topp csp cfp topn csn cfn vss
 * top plate (PLUS) on the summing node, bottom plate (MINUS) on the switched side
 * 8.165u square: 66.7 um2 at 1.5 fF/um2
 xcsp1 topp csp cap_cmim w=8.165u l=8.165u

@@ -4,7 +4,7 @@
 
 * SAMPLING CAPACITORS
 * 400 fF a side: Cs and Cf of an mdac_caps block in parallel
-xcap topp botp botp topn botn botn mdac_caps
+xcap topp botp botp topn botn botn vss mdac_caps
 
 * INPUT SWITCHES
 xinp vinp botp phs phsb vss tgate_sh

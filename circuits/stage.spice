@@ -3,7 +3,7 @@
 + sums rsts rstsb cmp dl wake wakeb pd pdb bpos bneg vdd vss
 
 * CAPACITORS
-xcap topp csp cfp topn csn cfn mdac_caps
+xcap topp csp cfp topn csn cfn vss mdac_caps
 
 * SAMPLING
 xscp vinp csp phs phsb vdd vss tgate

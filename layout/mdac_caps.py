@@ -3,18 +3,28 @@ import gdstk
 from parts import hwire, label, rect, via
 
 
-# One row of eight units in the order csp cfp cfn csn csn cfn cfp csp, so every pair is
-# mirrored about the centre of the row and shares its centroid. Linear gradients along the
-# row cancel in each capacitor and so in the Cs/Cf ratio of each side. A ring of shorted
-# dummy units gives every active unit the same neighbours.
+# Each side is one half of the row, p on the left and n on the right, in the order
+# csp cfp cfp csp | csn cfn cfn csn, so Cs and Cf of a side share a centroid and a linear
+# gradient cancels in the ratio. The halves are mirror images about the centre dummy
+# column. Every top plate leaves downwards to its side's bus and every bottom plate
+# upwards to its side's tracks, so no wire of one side crosses the other side, and the
+# top-plate stubs cross no bottom-plate wire. A dummy column at each end and in the
+# middle, and a dummy row above, all tied to vss, give every unit the same neighbours.
 UNIT = 8.165       # um, 100 fF of cap_cmim at 1.5 fF/um2
 GAP = 1.8          # MIM to MIM along the row
+PITCH = UNIT + GAP
 MIDDLE = 4.08      # on grid, near UNIT / 2
 CLEAR = 1.34       # MIM edge to a top-plate bus: 1.64 from the top plate inside it (TM1.b)
-ABOVE = 4.32       # MIM to MIM above the row: the topp bus, 1.64 from both top plates
-BELOW = 6.3        # MIM to MIM below: the topn bus and the four bottom-plate tracks
-ORDER = ["csp", "cfp", "cfn", "csn", "csn", "cfn", "cfp", "csp"]
-TRACK = {"csn": -3.4, "cfn": -4.0, "cfp": -4.6, "csp": -5.2}
+ABOVE = 3.3        # MIM to MIM above the row: the bottom-plate tracks
+COLUMNS = ["dummy", "csp", "cfp", "cfp", "csp", "dummy", "csn", "cfn", "cfn", "csn", "dummy"]
+# a tab at the left of a unit, or at its right, mirrored within each half
+TAB_LEFT = {1: True, 2: True, 3: False, 4: False, 6: True, 7: True, 8: False, 9: False}
+TRACK = {"cfp": UNIT + 1.5, "csp": UNIT + 2.1, "cfn": UNIT + 1.5, "csn": UNIT + 2.1}
+
+
+def column_x(column):
+    """Lower left x of a column's unit; the centre column is centred on x = 0."""
+    return (column - len(COLUMNS) // 2) * PITCH - MIDDLE
 
 
 def cap_unit(cell, kit, x, y):
@@ -41,51 +51,46 @@ def short_dummy(cell, x, y, side):
 
 def mdac_caps(kit):
     cell = gdstk.Cell("mdac_caps")
-    pitch = UNIT + GAP
-    columns = len(ORDER) + 2
     upper = UNIT + ABOVE
-    lower = -BELOW - UNIT
 
-    # DUMMY RING
-    for column in range(columns):
-        x = column * pitch
-        for y, side in ((upper, "up"), (lower, "down")):
-            cap_unit(cell, kit, x, y)
-            short_dummy(cell, x, y, side)
-    for column, side in ((0, "left"), (columns - 1, "right")):
-        cap_unit(cell, kit, column * pitch, 0)
-        short_dummy(cell, column * pitch, 0, side)
+    # DUMMIES
+    # The upper row and the three dummy columns are one net on M5: bridges across every
+    # gap of the upper row, and from each dummy column up to the unit above it.
+    for column in range(len(COLUMNS)):
+        x = column_x(column)
+        cap_unit(cell, kit, x, upper)
+        short_dummy(cell, x, upper, "up")
+        if column + 1 < len(COLUMNS):
+            rect(cell, "metal5", x + UNIT + 0.5, upper + MIDDLE - 1.0, x + PITCH + 0.1, upper + MIDDLE + 1.0)
+    for column, side in ((0, "left"), (5, "down"), (10, "right")):
+        x = column_x(column)
+        cap_unit(cell, kit, x, 0)
+        short_dummy(cell, x, 0, side)
+        bridge = rect(cell, "metal5", x + MIDDLE - 0.82, UNIT + 0.5, x + MIDDLE + 0.82, upper - 0.5)
+    label(cell, "metal5", "vss", (bridge[0] + bridge[2]) / 2, (bridge[1] + bridge[3]) / 2)
 
     # ACTIVE ROW
-    # Each top plate leaves through a TM1 stub in the middle of the unit, topp upwards and
-    # topn downwards. Each bottom plate leaves through an M5 tab at the left of the unit,
-    # down to its own track on M3, clear of the topn bus.
     ends = {}
-    for index, net in enumerate(ORDER):
-        x = (index + 1) * pitch
+    for column, net in enumerate(COLUMNS):
+        if net == "dummy":
+            continue
+        x = column_x(column)
         cap_unit(cell, kit, x, 0)
-        top = "topp" if net in ("csp", "cfp") else "topn"
         centre = x + MIDDLE
-        if top == "topp":
-            rect(cell, "topmetal1", centre - 0.82, UNIT - 0.5, centre + 0.82, UNIT + CLEAR + 1.64)
-        else:
-            rect(cell, "topmetal1", centre - 0.82, -CLEAR - 1.64, centre + 0.82, 0.5)
-        tab = x + 0.6
-        rect(cell, "metal5", tab - 0.3, -0.6, tab + 0.3, TRACK[net])
+        rect(cell, "topmetal1", centre - 0.82, -CLEAR - 1.64, centre + 0.82, 0.5)
+        tab = x + 0.6 if TAB_LEFT[column] else x + UNIT - 0.6
+        rect(cell, "metal5", tab - 0.3, UNIT + 0.5, tab + 0.3, TRACK[net])
         via(cell, tab, TRACK[net], "metal3", "metal5")
         ends.setdefault(net, []).append(tab)
 
     # TOP-PLATE BUSES
-    # Both buses span the whole active row, so every unit of a side sees the same length of
-    # bus over its plate edge and every bottom-plate tab crosses the topn bus once.
-    first, last = pitch, len(ORDER) * pitch + UNIT
-    topp = rect(cell, "topmetal1", first, UNIT + CLEAR, last, UNIT + CLEAR + 1.64)
-    topn = rect(cell, "topmetal1", first, -CLEAR - 1.64, last, -CLEAR)
+    # Each bus spans its whole half, so every unit of a side sees the same bus.
+    for net, first, last in (("topp", 1, 4), ("topn", 6, 9)):
+        bus = rect(cell, "topmetal1", column_x(first), -CLEAR - 1.64, column_x(last) + UNIT, -CLEAR)
+        label(cell, "topmetal1", net, (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
 
     # BOTTOM-PLATE TRACKS
-    for net, (left, right) in ends.items():
-        hwire(cell, "metal3", left - 0.145, right + 0.145, TRACK[net], 0.29)
-        label(cell, "metal3", net, left + 1.5, TRACK[net])
-    label(cell, "topmetal1", "topp", (topp[0] + topp[2]) / 2, (topp[1] + topp[3]) / 2)
-    label(cell, "topmetal1", "topn", (topn[0] + topn[2]) / 2, (topn[1] + topn[3]) / 2)
+    for net, xs in ends.items():
+        hwire(cell, "metal3", min(xs) - 0.145, max(xs) + 0.145, TRACK[net], 0.29)
+        label(cell, "metal3", net, (min(xs) + max(xs)) / 2, TRACK[net])
     return cell

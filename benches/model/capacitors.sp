@@ -11,7 +11,7 @@ vcsp1 csp1 0 0 ac 0
 vcfp1 cfp1 0 0 ac 0
 vcsn1 csn1 0 0 ac 0
 vcfn1 cfn1 0 0 ac 0
-x1 topp1 csp1 cfp1 topn1 csn1 cfn1 mdac_caps
+x1 topp1 csp1 cfp1 topn1 csn1 cfn1 0 mdac_caps
 
 vtopp2 topp2 0 0
 vtopn2 topn2 0 0
@@ -19,7 +19,7 @@ vcsp2 csp2 0 0 ac 0
 vcfp2 cfp2 0 0 ac 0
 vcsn2 csn2 0 0 ac 0
 vcfn2 cfn2 0 0 ac 0
-x2 topp2 csp2 cfp2 topn2 csn2 cfn2 mdac_caps
+x2 topp2 csp2 cfp2 topn2 csn2 cfn2 0 mdac_caps
 
 vtopp3 topp3 0 0
 vtopn3 topn3 0 0
@@ -27,7 +27,7 @@ vcsp3 csp3 0 0 ac 0
 vcfp3 cfp3 0 0 ac 0
 vcsn3 csn3 0 0 ac 0
 vcfn3 cfn3 0 0 ac 0
-x3 topp3 csp3 cfp3 topn3 csn3 cfn3 mdac_caps
+x3 topp3 csp3 cfp3 topn3 csn3 cfn3 0 mdac_caps
 
 vtopp4 topp4 0 0
 vtopn4 topn4 0 0
@@ -35,7 +35,7 @@ vcsp4 csp4 0 0 ac 0
 vcfp4 cfp4 0 0 ac 0
 vcsn4 csn4 0 0 ac 0
 vcfn4 cfn4 0 0 ac 0
-x4 topp4 csp4 cfp4 topn4 csn4 cfn4 mdac_caps
+x4 topp4 csp4 cfp4 topn4 csn4 cfn4 0 mdac_caps
 
 vtopp5 topp5 0 0
 vtopn5 topn5 0 0
@@ -43,7 +43,7 @@ vcsp5 csp5 0 0 ac 0
 vcfp5 cfp5 0 0 ac 0
 vcsn5 csn5 0 0 ac 0
 vcfn5 cfn5 0 0 ac 0
-x5 topp5 csp5 cfp5 topn5 csn5 cfn5 mdac_caps
+x5 topp5 csp5 cfp5 topn5 csn5 cfn5 0 mdac_caps
 
 vtopp6 topp6 0 0
 vtopn6 topn6 0 0
@@ -51,7 +51,7 @@ vcsp6 csp6 0 0 ac 0
 vcfp6 cfp6 0 0 ac 0
 vcsn6 csn6 0 0 ac 0
 vcfn6 cfn6 0 0 ac 0
-x6 topp6 csp6 cfp6 topn6 csn6 cfn6 mdac_caps
+x6 topp6 csp6 cfp6 topn6 csn6 cfn6 0 mdac_caps
 
 .control
 set num_threads=1

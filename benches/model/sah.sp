@@ -52,7 +52,7 @@ xsah vinp vinn outp outn vcm vcmi vbp vbn sample sampleb hold holdb sum rst rstb
 * STAGE 1 SAMPLING IN THE HOLD PHASE
 xnextp outp nextp hold holdb vdd 0 tgate
 xnextn outn nextn hold holdb vdd 0 tgate
-xnextcaps nextsump nextp nextp nextsumn nextn nextn mdac_caps
+xnextcaps nextsump nextp nextp nextsumn nextn nextn 0 mdac_caps
 xnextholdp nextsump vcmi holde 0 nswitch
 xnextholdn nextsumn vcmi holde 0 nswitch
 * two comparator gates and wiring per output, estimated

@@ -18,7 +18,7 @@ rshp shsourcep shinp 50
 rshn shsourcen shinn 50
 xshinp shinp shbotp on off 0 tgate_sh
 xshinn shinn shbotn on off 0 tgate_sh
-xshcaps shtopp shbotp shbotp shtopn shbotn shbotn mdac_caps
+xshcaps shtopp shbotp shbotp shtopn shbotn shbotn 0 mdac_caps
 xshsump shtopp vcmi on 0 nswitch
 xshsumn shtopn vcmi on 0 nswitch
 xshflipp shbotp vcm off on vdd 0 tgate
@@ -40,7 +40,7 @@ xstcsp stinp stcsp on off vdd 0 tgate
 xstcfp stinp stcfp on off vdd 0 tgate
 xstcsn stinn stcsn on off vdd 0 tgate
 xstcfn stinn stcfn on off vdd 0 tgate
-xstcaps sttopp stcsp stcfp sttopn stcsn stcfn mdac_caps
+xstcaps sttopp stcsp stcfp sttopn stcsn stcfn 0 mdac_caps
 xstsump sttopp vcmi on 0 nswitch
 xstsumn sttopn vcmi on 0 nswitch
 xstflipp stcfp vcm off on vdd 0 tgate
