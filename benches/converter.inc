@@ -7,7 +7,6 @@
 * have no .noise, which KLU would break.
 .option method=gear klu
 .include $ROOT/circuits/sah.spice
-.include $ROOT/circuits/stage.spice
 .include $ROOT/circuits/flash.spice
 .include $ROOT/circuits/dunpac.spice
 

@@ -1,7 +1,6 @@
 * powerup: supplies ramp from zero with power-down held high, released 200 ns after the ramp
 .option method=gear klu
 .include $ROOT/circuits/sah.spice
-.include $ROOT/circuits/stage.spice
 .include $ROOT/circuits/flash.spice
 .include $ROOT/circuits/dunpac.spice
 .include $ROOT/circuits/correction_cosim.spice

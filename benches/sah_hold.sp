@@ -1,6 +1,5 @@
 * sah_hold: sample-and-hold held output over its full swing and after a full-scale step, loaded by stage 1
 .include $ROOT/circuits/sah.spice
-.include $ROOT/circuits/stage.spice
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

@@ -1,5 +1,4 @@
 * stage_settle: first-stage residue settling after full-scale steps, with its real clocks and bias
-.include $ROOT/circuits/stage.spice
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -41,11 +40,13 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 pdbl vdda 0 ladder
 xclk clk pd ready ph1 ph1b ph2 ph2b sum1 sum2 rst1 rst1b rst2 rst2b cmp1 cmp2 dl1 dl2
 + wake wakeb valid dclk pdl pdbl vdda 0 clockgen
 
-* stage 1 loaded by stage 2
+* stage 1 loaded by stage 2, with the link between them estimated
 xst1 vinp vinn s1p s1n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph2 ph2b ph1 ph1b
 + sum2 rst2 rst2b cmp2 dl2 wake wakeb pdl pdbl b1p b1n vdda 0 stage
 xst2 s1p s1n s2p s2n vrefp vrefn vcm vcmi t5 t3 vbp vbn ph1 ph1b ph2 ph2b
 + sum1 rst1 rst1b cmp1 dl1 wake wakeb pdl pdbl b2p b2n vdda 0 stage
+cs1p s1p 0 10f
+cs1n s1n 0 10f
 
 .control
 set num_threads=1

@@ -65,6 +65,22 @@ xlf3 lf3 f3 vdda vssa sg13g2_buf_1
 xlogic dclk pdl lb1p lb1n lb2p lb2n lb3p lb3n lb4p lb4n lb5p lb5n lb6p lb6n lf1 lf2 lf3
 + d7 d6 d5 d4 d3 d2 d1 d0 vddd vssd correction
 
+* STAGE LINKS
+* about 100 um of M3 from each drawn stage's output pins to the next stage's inputs,
+* estimated until the macro is put together
+cws1p s1p vssa 10f
+cws1n s1n vssa 10f
+cws2p s2p vssa 10f
+cws2n s2n vssa 10f
+cws3p s3p vssa 10f
+cws3n s3n vssa 10f
+cws4p s4p vssa 10f
+cws4n s4n vssa 10f
+cws5p s5p vssa 10f
+cws5n s5n vssa 10f
+cws6p s6p vssa 10f
+cws6n s6n vssa 10f
+
 * LINE ESTIMATES
 * about 0.1 pF of wiring on each line that crosses the macro
 cwph1 ph1 vssa 100f

@@ -255,3 +255,10 @@ def well_tie(cell, kit, x, y):
     tie = kit.device("ntap1", w="1u", l="0.78u")
     cell.add(gdstk.Reference(tie, (x, y)))
     return (x + 0.08, y + 0.09, x + 0.92, y + 0.69)
+
+
+def top_via(cell, x, y):
+    """TopVia1 with its M5 pad and a TopMetal1 pad."""
+    rect(cell, "topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect(cell, "metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    rect(cell, "topmetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)

@@ -19,8 +19,9 @@ LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # CELLS OF THE MACRO
 # (cell, count) of one converter, the logic aside
-MACRO = [("ota", 7), ("mdac_caps", 7), ("tgate", 62), ("tgate_sh", 2), ("nswitch", 14),
-         ("comparator", 15), ("stage_decoder", 6), ("register", 3), ("clockgen", 1),
+# the six stages as the drawn stage; the S/H and the flash from their leaf cells
+MACRO = [("stage", 6), ("ota", 1), ("mdac_caps", 1), ("tgate", 2), ("tgate_sh", 2), ("nswitch", 2),
+         ("comparator", 3), ("register", 3), ("clockgen", 1),
          ("bias", 1), ("vcmi_gen", 1), ("ladder", 1), ("dunpac_decoupling", 1)]
 
 SIZE = re.compile(r"\b(w|l)\s*=\s*([0-9.]+)(u|n)?", re.IGNORECASE)
@@ -131,7 +132,8 @@ def estimate(run_root, drawn, netlists, kit_cells, logic_um2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff", help="folder of the cells' sign-off runs")
-    parser.add_argument("--drawn", nargs="+", default=["nswitch", "tgate", "mdac_caps", "comparator", "ota"])
+    parser.add_argument("--drawn", nargs="+", default=["nswitch", "tgate", "tgate_sh", "mdac_caps", "comparator", "ota",
+                                                        "stage_decoder", "stage"])
     parser.add_argument("--logic-um2", type=float, required=True, help="routed area of the logic, um2")
     parser.add_argument("--pdk", default=os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2")
     options = parser.parse_args(argv)

@@ -34,10 +34,4 @@ xchi vinp vinn thi tlo cmp highabove highbelow vdd vss comparator
 xclo vinp vinn tlo thi cmp lowabove lowbelow vdd vss comparator
 xdec highabove lowbelow dl pdb dacp dacpb dacz daczb dacn dacnb bpos bneg vdd vss stage_decoder
 
-* WIRE ESTIMATES
-* 3 fF per summing node, 20 fF per output; the bottom plates come from the drawn mdac_caps
-ctopp topp vss 3f
-ctopn topn vss 3f
-coutp voutp vss 20f
-coutn voutn vss 20f
 .ends
