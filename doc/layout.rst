@@ -9,10 +9,12 @@ read into gdstk, which places them and draws every wire, tie and label. ``make l
 writes ``build/gds/{cell}.gds``, and ``make pictures`` renders the small views in this
 folder through KLayout's LayoutView. GDS is never committed.
 
-Five cells are drawn so far: ``nswitch``, ``tgate``, ``mdac_caps``, ``comparator`` and
-``ota``. Each is held to DRC, LVS and one specification row of its own in
-``signoff/{cell}.toml``, and ``signoff/dunpac.toml`` simulates its extracted netlist
-wherever a bench holds it. The decision register and the S/H switch are still schematics.
+The leaf cells ``nswitch``, ``tgate``, ``tgate_sh``, ``mdac_caps``, ``comparator``,
+``ota`` and ``stage_decoder`` are drawn, and the first stage is put together from them.
+Each is held to DRC, LVS and one specification row of its own in ``signoff/{cell}.toml``.
+``signoff/dunpac.toml`` simulates the stage's own extraction in stage_settle and every
+converter bench, and the leaf cells' extractions wherever a bench holds them alone (the
+S/H and the block benches).
 
 Conventions
 -----------
@@ -53,19 +55,21 @@ devices. The pmos has its own NWell with an ntap1 tied to vdd.
 
 mdac_caps
 ~~~~~~~~~
-The eight 100 fF units lie in one row in the order csp cfp cfn csn csn cfn cfp csp, so
-each capacitor has its two units mirrored about the centre and every capacitor has its
-centroid there. A linear gradient along the row then cancels in each capacitor and in the
-Cs/Cf ratio of each side. A ring of 22 dummy units surrounds the row, so every active
-unit has the same neighbours at the same distances (1.8 um along the row, 4.32 um above,
-6.3 um below). The dummies have their top plate tied to their own bottom plate through a
-TopVia1, so LVS drops them.
+Each side has one half of the row, the p side on the left and the n side on the right,
+in the order csp cfp cfp csp | csn cfn cfn csn, so Cs and Cf of one side share a centroid
+and a linear gradient cancels in the ratio. The halves are mirror images about a dummy
+column in the middle. A dummy column at each end and a dummy row above complete the
+ring, so every unit has the same neighbours at the same distances (1.8 um along the row,
+3.3 um above). Every dummy has its top plate tied to its bottom plate, and all of them
+are one net on M5 that the vss pin ties down, so no dummy floats between the sides.
 
-The topp bus (TopMetal1) runs above the row and the topn bus below it, and both span
-the whole row, so every unit of one side sees the same length of bus beside its bottom
-plate. Each bottom plate leaves through an M5 tab at the left of its unit, down to an M3
-track of its own below the topn bus. The p units take their top-plate stubs up and the n
-units down, so the two sides differ slightly, but the units within a side do not.
+Every top plate leaves downwards through a TopMetal1 stub to its side's bus, and every
+bottom plate leaves upwards through an M5 tab to its side's M3 track. No wire of one side
+passes the other side, and no top-plate wire crosses a bottom-plate wire. The tabs sit at
+the outer corners of each half's units, mirrored within the half, so csp and cfp see the
+same tab geometry. What is left is the edge coupling of each unit to its neighbours: the
+outer units (Cs) have a dummy on one side where the inner ones (Cf) have a unit of their
+own side, so Cs reads about 0.13 fF (0.07 %) short of Cf on both sides.
 
 comparator
 ~~~~~~~~~~
@@ -115,6 +119,38 @@ The cell is 78.8 um by 50.1 um.
   same M2 columns. The analog nets that cross the cell (loadgate, ctrl, vbp, cascbias,
   replica, vcm) share a bundle above the tail, and the clocks a bundle of their own along
   the bottom edge, so that no clock line runs beside loadgate (see the failure notes).
+
+stage
+~~~~~
+The first stage is put together by ``layout/stage.py`` from the drawn cells: the OTA, two
+summing switches, the capacitor array, twelve transmission gates, two comparators and
+the stage decoder. It is mirror-symmetric about the centre line, p side on the left, and
+is 125 um wide and 142 um high. From the bottom:
+
+* The OTA, with its clock bundle along the bottom edge. Its clocks leave to the left, and
+  phs, phsb, pha and phab rise on M4 lanes beside the array to the gates' channel.
+* The summing nodes. Each bus of the array runs on to a TopMetal1 column 3.5 um from the
+  centre line, which drops straight onto the OTA's input track (topp onto inn, topn onto
+  inp). The summing switch sits under its column, its drain on the node through a via
+  stack. Nothing else runs beside the columns: lines that leave the middle of the OTA
+  (wake, wakeb, pdb) and the summing switches' vcmi and sums rise on M4 between the two
+  columns, under the dummy column of the array.
+* The capacitor array, buses facing the OTA and bottom-plate tracks facing the gates.
+* Two rows of six transmission gates, each row over its own half of the array: flip,
+  sample Cf, sample Cs and the three DAC gates from the outer end inwards. Each gate's
+  bottom-plate terminal drops on M4 straight onto its track of the array, so the flip and
+  DAC paths of the two sides are mirror images.
+* The channel: 24 M3 tracks at 0.6 um pitch carry the inputs, references, clocks, the
+  decoder's selects and the controls. vrefp and vrefn are neighbours of equal length,
+  each with its DAC gates of both sides on it.
+* The comparators, the high one on the left and the low one its mirror image on the
+  right, and the decoder between them, flipped so that its selects face the channel. Its
+  inputs and outputs meet the comparators' outputs on a few tracks above it.
+
+Supplies run on M2 straps along both edges, fed from the OTA's rails, the gates' rails
+below the rows, the comparators' rails and, over the comparators on M5, the decoder's.
+Ports are labelled at the left ends of the tracks, the OTA's own at its bundle, and the
+outputs at the lanes beside the array.
 
 Results
 -------

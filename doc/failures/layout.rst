@@ -105,3 +105,30 @@ pSD as an abutted tie (pSD.e), and LVS found a pnpMPA there. The vdd rails were 
 so that each tie's active area keeps 0.03 um from the pSD (pSD.d1). The same deck also
 flagged pSD, EXTBlock and SalBlock gaps under 0.31 um between the common-mode resistor
 array and the nulling resistor beside it; the nulling resistor now lies 0.5 um further out.
+
+Capacitor ratio error with the sides driven in antiphase
+--------------------------------------------------------
+mdac_ratio first drove both sides of the array in phase, where it read 0.035 to
+0.039 % of Cs/Cf error. In the converter the n side moves against the p side, so a
+coupling from one side's bottom plates to the other side's top plate subtracts. The
+interleaved row (csp cfp cfn csn csn cfn cfp csp) took every bottom-plate tab down across
+the topn bus, which gave csp 0.96 fF and cfp 1.15 fF to topn, and the floating dummy ring
+bridged the sides. With the n side driven in antiphase the p side read +0.136 % at tt and
+0.151 % at fast, over the 0.15 % row.
+
+The array is now split by side (p half on the left, n half on the right, Cs Cf Cf Cs each),
+every top plate leaves towards its own bus and every bottom plate away from it, and the
+dummies are one net on a vss pin. mdac_ratio drives the sides in antiphase and prints
+each side's signed error: -0.066 % at tt, -0.060 % at slow and -0.074 % at fast on both
+sides (`signoff run signoff/mdac_caps.toml`, extracted), and -0.060 to -0.074 % at the
+four crossings of benches/crossings.toml. What is left is the edge coupling of the outer
+(Cs) units to the dummies, which their inner (Cf) neighbours have to a unit of their own.
+
+Stage wiring slips caught by LVS
+--------------------------------
+The first stage drawn whole had the p output lane placed at +57 um instead of -57 um, a
+sign taken twice, so the p output's M3 line ran across the OTA and shorted both outputs.
+The next cut reached the decoder's supply rails at their left ends, where the decoder's
+own vss spine runs on M2, and the via stack on the vdd rail shorted vdd to vss. LVS
+through signoff/stage.toml reported both as shorted ports. The lanes now take the
+magnitude of their x, and the rails are reached at the decoder's right end.
