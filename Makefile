@@ -7,7 +7,7 @@ CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs
 BLOCK_BENCHES := tgate_ron tgate_sh_ron nswitch_ron mdac_ratio comparator_speed ota_ac ota_step sah_ac sah_hold \
 	bias_startup vcmi_load ladder_taps clockgen_timing stage_decoder stage_settle
 
-.PHONY: all convert model agreement test unit pending logic layout extracted netlist flow datasheet-plots pictures signoff crossings clean
+.PHONY: all convert model agreement test unit pending logic layout extracted merge-check netlist flow datasheet-plots pictures signoff crossings clean
 
 all: unit
 
@@ -49,13 +49,36 @@ build/logic/correction.vvp: rtl/correction.sv
 layout:
 	$(PYTHON) layout/draw.py --out build/gds $(DRAWN)
 
-# extracted netlists of the drawn cells with their fingers merged, for the converter's
-# benches; Magic gives one device a finger, which the simulator evaluates one by one
+# extracted netlists of the drawn cells with their fingers merged and their resistor bodies
+# tied, for the converter's benches; CELL.tied.spice keeps Magic's fingers for merge-check
 extracted: layout
 	for cell in $(DRAWN); do \
 	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	    $(PYTHON) layout/merge_fingers.py --keep-fingers build/extracted/$$cell.spice build/extracted/$$cell.tied.spice || exit 1; \
 	done
+
+# the merged netlists against Magic's fingers on the benches that the merge once moved,
+# every figure listed within 1 %, about 6 minutes of one core
+CHECK := build/merge_check
+merge-check: extracted
+	rm -rf $(CHECK) && mkdir -p $(CHECK)
+	for netlist in tied merged; do \
+	    signoff sim $(CONFIG) comparator_speed --corner slow --at temp=85 -j 1 --samples 0 -D netlist=.$$netlist \
+	        --out $(CHECK)/comparator_speed.$$netlist > $(CHECK)/comparator_speed.$$netlist.txt 2>&1; \
+	    signoff sim benches/crossings.toml ota_ac --corner ff_low --at residue=-0.37 -j 1 --samples 0 -D netlist=.$$netlist \
+	        --out $(CHECK)/ota_ac.$$netlist > $(CHECK)/ota_ac.$$netlist.txt 2>&1; \
+	    signoff sim $(CONFIG) tgate_ron --corner slow -j 1 --samples 0 -D netlist=.$$netlist \
+	        --out $(CHECK)/tgate_ron.$$netlist > $(CHECK)/tgate_ron.$$netlist.txt 2>&1; \
+	done
+	@status=0; \
+	$(PYTHON) -m dunpac.netlist_check comparator_speed $(CHECK)/comparator_speed.tied.txt $(CHECK)/comparator_speed.merged.txt \
+	    --figures decision_ns decision_1mv_ns clk_input_ff supply_ua || status=1; \
+	$(PYTHON) -m dunpac.netlist_check ota_ac $(CHECK)/ota_ac.tied.txt $(CHECK)/ota_ac.merged.txt \
+	    --figures dc_gain_db phase_margin_deg crossover_mhz cm_phase_margin_deg ugbw_mhz || status=1; \
+	$(PYTHON) -m dunpac.netlist_check tgate_ron $(CHECK)/tgate_ron.tied.txt $(CHECK)/tgate_ron.merged.txt \
+	    --figures ron_max_ohm || status=1; \
+	exit $$status
 
 # the routed correction logic from the stock OpenROAD flow, for the sleep and power benches
 netlist: build/logic/correction.spice
