@@ -32,14 +32,16 @@ xresetdr drainr clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p
 * SR LATCH
 * Both latch nodes sit high in reset, which clears both outputs. The pmos switched by
 * the latch node is placed next to the output, so its partner keeps the inner node
-* charged. The pmos are 1u at l=0.2u: stronger ones lift the losing output while the
+* charged. That pmos is 1u at l=0.2u: a stronger one lifts the losing output while the
 * latch is unresolved, and l=0.2u leaks a quarter of the l=0.13u current at ff, 85 C.
+* The partner at vdd is off only while the other output is high, so it sets no leakage
+* and is at l=0.13u, which takes a third off the gate load on the other output.
 xaboven above latchl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 xaboveh above below vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-xabovet stackl below vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xabovet stackl below vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
 xabovep above latchl stackl vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
 xbelown below latchr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 xbelowh below above vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-xbelowt stackr above vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xbelowt stackr above vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
 xbelowp below latchr stackr vdd sg13_lv_pmos w=1u l=0.2u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
 .ends

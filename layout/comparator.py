@@ -155,7 +155,7 @@ def comparator(kit):
     for side in (-1, 1):
         left = side < 0
         near, out, other = ("latchl", "above", "below") if left else ("latchr", "below", "above")
-        top = Mos(cell, kit, "pmos", 1, 0.2, 1, side * 3.4, Y_SR_PMOS, mirror=not left)
+        top = Mos(cell, kit, "pmos", 1, 0.13, 1, side * 3.4, Y_SR_PMOS, mirror=not left)
         top.strap(cell, [0], "bottom", reach=0.66)
         stack_top = top.drain_via(cell, 1)
         top.gate_bar(cell, "top")
@@ -164,6 +164,9 @@ def comparator(kit):
         tap(other, x)
 
         inner = Mos(cell, kit, "pmos", 1, 0.2, 1, side * 2.2, Y_SR_PMOS, mirror=not left)
+        # the short pmos leaves a pSD notch under 0.31 beside its partner, so one pSD covers both
+        rect(cell, "psd", min(top.left, inner.left) - 0.18, Y_SR_PMOS - 0.3,
+             max(top.right, inner.right) + 0.18, Y_SR_PMOS + 1.3)
         stack_inner = inner.drain_via(cell, 0, rows=2)
         hwire(cell, "metal2", top.centre(1), inner.centre(0), (stack_top[1] + stack_top[3]) / 2)
         inner.drain_via(cell, 1)
