@@ -315,16 +315,19 @@ The residues agree within 0.14 mV.
 
 The converter's benches simulate a reduced form of each extracted netlist, which
 ``make extracted`` writes with layout/merge_fingers.py after ``signoff extract``. Fingers
-that share gate, bulk, length and both channel nets become one device with the summed
-width, junction areas and perimeters and ng set to their count, as in the schematic.
-Dummies with all four terminals on one net and capacitors with both plates on one net are
-dropped, and every wire capacitor is kept. The OTA goes from 124 MOS to 46, the
-comparator from 30 devices to 21. signoff/dunpac.toml names these netlists in its cells'
-``extracted`` keys, and signoff requires each to match its schematic and to hold at least
-half of Magic's capacitance. On a 25-clock start of the convert ramp at slow the reduced
-netlists run as fast as the schematic. The comparator decides in 0.506 ns at tt from the
-reduced netlist against 0.523 ns from Magic's, since one PSP device with ng fingers does
-not carry the same edge effects as separate fingers.
+that share gate, bulk, width, length and both channel nets become one instance with the
+finger's width and m set to their count, with the junction areas and perimeters averaged
+over the group. ng would not do, because the kit's model gives an instance of ng fingers
+the outer fringe capacitance of one finger. Dummies with all four terminals on one net and
+capacitors with both plates on one net are dropped. Each rppd body, which Magic leaves as
+a net of capacitors alone, is tied to its resistor: its capacitors are split in halves
+onto the two heads, and its capacitance to the bulk, which the kit's model holds, is
+dropped. The OTA goes from 124 MOS to 46 and keeps 383.6 of its 444.0 fF, and the
+comparator goes from 30 devices to 21. signoff/dunpac.toml names these netlists in its
+cells' ``extracted`` keys through its ``netlist`` variable, and signoff requires each to
+match its schematic and to hold at least half of Magic's capacitance. ``make merge-check``
+holds the merged netlists within 1 % of Magic's fingers (with the same ties) on
+comparator_speed, ota_ac and tgate_ron. The failure notes give the figures.
 
 Once ``mdac_caps`` was drawn, the 5 fF bottom-plate estimates of each unit were taken out
 of ``circuits/stage.spice`` and ``circuits/sah.spice``. The estimates between cells (top

@@ -105,3 +105,173 @@ pSD as an abutted tie (pSD.e), and LVS found a pnpMPA there. The vdd rails were 
 so that each tie's active area keeps 0.03 um from the pSD (pSD.d1). The same deck also
 flagged pSD, EXTBlock and SalBlock gaps under 0.31 um between the common-mode resistor
 array and the nulling resistor beside it; the nulling resistor now lies 0.5 um further out.
+
+Merged fingers simulated fast
+-----------------------------
+The converter's benches simulated each drawn cell with the fingers that Magic extracts one
+by one merged into one instance of the summed width with ng set to the count. With the
+same wiring capacitors, comparator_speed at ss, 85 C, 1.08 V gave 0.766 ns and 17.2 fF of
+clk input charge on that netlist, against 0.794 ns and 18.5 fF on Magic's, and ota_ac at
+ff, 85 C, 1.08 V and -0.37 V crossed over at 109.8 MHz against 107.0 MHz.
+
+The kit's sg13_lv_nmos and sg13_lv_pmos pass ng to PSP as nf and m as mult, and their
+model cards set the outer fringe capacitance to cfrw = 2e-16/ng (nmos) and 1e-16/ng
+(pmos). PSP applies cfrw to every one of its nf fingers, so an instance of ng fingers
+carries one finger's outer fringe, while ng one-finger instances carry ng of them. A
+single-device deck (run by hand, not kept) at ss, 85 C with two 2.5u/0.13u nmos fingers (the comparator's tail)
+gave 7.73 fF of gate capacitance as one instance with ng=2, and 8.73 fF both as two
+instances and as one instance with m=2, at Vgs = Vds = 1.08 V. At zero bias the figures
+are 5.35 and 6.34 fF, so the difference is the fixed fringe term.
+
+layout/merge_fingers.py now writes each group of parallel fingers of one width as one
+instance with the finger's width and m set to the count, with the junction areas and
+perimeters averaged over the group. m scales every current and charge of the instance,
+so it simulates as Magic's separate fingers do. The kit's mismatch library scales its
+sigma with sqrt(m l w), so the spread is that of the summed device as before.
+``make merge-check`` runs comparator_speed (ss, 85 C, 1.08 V), ota_ac (ff_low, -0.37 V)
+and tgate_ron (slow) on the merged netlists and on Magic's fingers with the same resistor
+ties (``CELL.tied.spice``), and fails where a listed figure is missing or differs by more
+than 1 %.
+
+.. list-table:: merged against Magic's fingers, drawn cells extracted (make merge-check)
+   :header-rows: 1
+
+   * - Figure (bench, corner)
+     - Magic's fingers
+     - merged
+   * - decision at 10 mV, ns (comparator_speed, ss, 85 C, 1.08 V)
+     - 0.75253
+     - 0.75252
+   * - decision at 1 mV, ns (comparator_speed, ss, 85 C, 1.08 V)
+     - 0.92397
+     - 0.92660
+   * - clk input charge, fF (comparator_speed, ss, 85 C, 1.08 V)
+     - 18.487
+     - 18.442
+   * - crossover, MHz (ota_ac, ff_low, -0.37 V)
+     - 106.76
+     - 106.76
+   * - phase margin, deg (ota_ac, ff_low, -0.37 V)
+     - 81.268
+     - 81.268
+   * - CMFB phase margin, deg (ota_ac, ff_low, -0.37 V)
+     - 86.935
+     - 86.935
+   * - on-resistance, ohm (tgate_ron, slow)
+     - 1355.2
+     - 1355.2
+
+The figures are from ``make merge-check`` on commit 69ff5b2, with the comparator as it now
+stands (see below).
+
+Resistor bodies left floating
+-----------------------------
+Magic writes the body of every rppd segment as a net of its own that only capacitors
+reach, and signoff holds each with a 1e15 ohm Rfloat. On the drawn OTA 97.1 fF of its
+444 fF of wiring sat on the 47 body nets, so a segment's coupling to its neighbours and to
+the nets around it reached the resistor's heads only in series through the body.
+
+The step that writes ``build/extracted/CELL.merged.spice`` now ties each body to its
+resistor. A body is recognised by its coupling to both heads of one resistor. The short
+segments of the bias resistor also couple to a neighbour's far head, so every body must
+get a resistor of its own, and where there is more than one way to do that, the one whose
+weaker head couplings add up to the most is taken. A tie is refused. Each capacitor of
+the body is then split in halves onto the two heads, which is the pi model of the
+segment. The body's capacitance to the resistor's own bulk (60.3 fF on the OTA) is
+dropped, because the kit's rppd model already carries that capacitance itself (1.48 fF
+for a 14.5u x 0.5u segment from an AC deck, against 1.14 fF that Magic gives its body to
+vss). The resistors stay whole, so LVS and their resistance are unchanged. The OTA keeps
+383.6 fF of its 444.0 fF.
+
+The rows all hold. ota_ac before and after, with Magic's fingers merged as before and
+now, drawn cells extracted (``signoff sim signoff/dunpac.toml ota_ac --corner
+tt,slow,fast`` and ``signoff sim benches/crossings.toml ota_ac --corner ff_low``, the
+merge of commit dfbf61d before and of cee127f after):
+
+.. list-table:: ota_ac with bodies floating and ng merge (before) against bodies tied and m merge (after)
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, deg
+     - Crossover, MHz
+     - CMFB phase margin, deg
+     - DC gain, dB
+   * - tt
+     - 86.55 / 85.02
+     - 97.77 / 95.57
+     - 82.69 / 81.91
+     - 68.62 / 68.62
+   * - slow
+     - 85.82 / 84.44
+     - 72.10 / 70.55
+     - 82.00 / 81.53
+     - 68.99 / 68.99
+   * - fast
+     - 85.62 / 83.92
+     - 127.79 / 124.41
+     - 82.97 / 81.90
+     - 66.15 / 66.15
+   * - ff_low
+     - 83.33 / 81.74
+     - 109.98 / 107.19
+     - 82.03 / 81.10
+     - 63.85 / 63.86
+
+At ff_low and -0.37 V the finger merge alone accounts for the crossover (109.83 MHz before,
+106.78 MHz on Magic's fingers with floating bodies, 106.76 MHz after), and the ties for
+the CMFB margin (88.04 deg on Magic's netlist, 86.94 deg after). The lowest swing margin
+is now 82.80 deg (fast, +0.5 V) against 84.93 deg before, and the gain at the residue
+extremes did not move.
+stage_settle at slow (``signoff sim signoff/dunpac.toml stage_settle --corner slow``, with
+the comparator of commit 69ff5b2 in both runs) gave 0.1258 % of settling error and
+0.171 mV of memory before, and 0.1173 % and 0.257 mV after.
+
+Comparator decision at ss, 85 C, 1.08 V
+---------------------------------------
+Held to Magic's fingers, the comparator decided in 0.794 ns at ss, 85 C, 1.08 V, against
+0.8 ns. That corner had no row, and it is now row comparator_decision_hot in
+signoff/dunpac.toml (the slow corner at 85 C, which is the ss_hot crossing). A probe deck
+(run by hand, not kept) on a copy of the extracted netlist at 125 mV +- 10 mV showed the pair drains at half
+supply 0.19 ns after the clock edge, the falling latch node at half supply after 0.39 to
+0.41 ns, and the output after 0.77 to 0.82 ns, so the SR latch took half of the time.
+One change at a time was made in the copy (wider devices by m):
+
+* latch nmos 1.5 times wider: 16 ps slower, since their gates load the latch nodes.
+* tail 1.5 and 2 times wider: 22 and 34 ps faster, for 50 % and 100 % more clock load.
+* all four SR pmos 1.5 times wider: 47 ps faster, but the losing output rose to 0.26 V
+  at tt 50 uV from the trip point, against 0.155 V.
+* the SR pmos at vdd (gate on the other output) at l=0.13u in place of 0.2u: 41 ps
+  faster. The losing output rose to 0.218 V at tt (0.155 V before), 0.193 V at ss, 85 C
+  (0.163 V) and 0.095 V at ff, 85 C, 1.32 V (0.080 V).
+
+We took the last one. That pmos is on whenever the other output is low, so it sets no
+leakage path (the latch-node pmos in series with it stays at l=0.2u), and the shorter
+gate takes a third off the load on the other output. The shorter device left a pSD notch
+beside its partner (pSD.b), so one pSD rectangle now covers each pair. signoff run
+signoff/comparator.toml ends SIGNOFF PASS, with comparator_balance from -2.67 to
+-2.96 mV.
+
+.. list-table:: comparator with the short SR pmos at vdd, merged netlists of commit 69ff5b2 (signoff sim signoff/dunpac.toml)
+   :header-rows: 1
+
+   * - Row (bench)
+     - Figure
+   * - comparator_decision (comparator_speed), tt / slow / fast
+     - 0.492 / 0.751 / 0.387 ns
+   * - comparator_decision_hot (comparator_speed), ss, 85 C, 1.08 V
+     - 0.753 ns
+   * - comparator_offset_slow (comparator_offset, 40 samples)
+     - -21.11 and +18.08 mV (sigma 6.53 mV)
+   * - stage_settling (stage_settle), slow
+     - 0.1173 %
+   * - stage_memory (stage_settle), slow
+     - 0.257 mV
+
+Two smaller imbalances stay. The clock couples 0.92 fF to latchl and 0.82 fF to latchr,
+and inn carries 2.92 fF of wiring against 1.97 fF on inp, because the interleaved input
+row puts the inn fingers at its ends and its track is the longer. Both are systematic,
+and comparator_balance, which holds the drawn cell's trip point with no mismatch within
+10 mV, includes them. In the stage both comparators take vinp on inp, so vinn carries
+1.9 fF more than vinp. Connecting the low comparator the other way round (inputs,
+thresholds and outputs swapped) would balance the inputs and unbalance the thresholds by
+as much. It has not been tried.
