@@ -1,6 +1,6 @@
 CONFIG := signoff/dunpac.toml
 PYTHON ?= python3
-DRAWN := nswitch tgate tgate_sh mdac_caps comparator ota
+DRAWN := nswitch tgate tgate_sh mdac_caps comparator ota stage_decoder
 # every configuration in signoff/, the drawn cells first and the whole macro last
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 CROSSINGS := ss_hot,ff_low,ff_cold_wcs,ss_cold_bcs

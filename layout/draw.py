@@ -8,7 +8,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from parts import Kit  # noqa: E402
 
-CELLS = ["nswitch", "tgate", "mdac_caps", "comparator", "ota"]
+CELLS = ["nswitch", "tgate", "tgate_sh", "mdac_caps", "comparator", "ota", "stage_decoder"]
 
 
 def main():
