@@ -9,10 +9,11 @@ read into gdstk, which places them and draws every wire, tie and label. ``make l
 writes ``build/gds/{cell}.gds``, and ``make pictures`` renders the small views in this
 folder through KLayout's LayoutView. GDS is never committed.
 
-Five cells are drawn so far: ``nswitch``, ``tgate``, ``mdac_caps``, ``comparator`` and
-``ota``. Each is held to DRC, LVS and one specification row of its own in
-``signoff/{cell}.toml``, and ``signoff/dunpac.toml`` simulates its extracted netlist
-wherever a bench holds it. The decision register and the S/H switch are still schematics.
+Seven cells are drawn so far: ``nswitch``, ``tgate``, ``tgate_sh``, ``mdac_caps``,
+``comparator``, ``ota`` and ``stage_decoder``. Each is held to DRC, LVS and one
+specification row of its own in ``signoff/{cell}.toml``, and ``signoff/dunpac.toml``
+simulates its extracted netlist wherever a bench holds it. The drawn decoder does not yet
+meet its timing (see ``stage_decoder`` below).
 
 Conventions
 -----------
@@ -67,6 +68,53 @@ plate. Each bottom plate leaves through an M5 tab at the left of its unit, down 
 track of its own below the topn bus. The p units take their top-plate stubs up and the n
 units down, so the two sides differ slightly, but the units within a side do not.
 
+tgate_sh
+~~~~~~~~
+The S/H input switch is the tgate drawn larger: an eight-finger nmos (48u) and an
+eight-finger pmos (64u) at L = 0.3u side by side. The odd strips (a) of both devices rise
+on via columns to one 0.6 um M2 bus, and the even strips (b) are joined by an M1 bar
+under both devices, so a has the four inner strips and b the five outer ones, as the
+schematic's junction areas assume. The pmos sits in an NWell of its own whose ntap1 is
+wired to the a bus, not to vdd. The cell has no vdd port. It is 16.4 um by 9.0 um.
+
+stage_decoder
+~~~~~~~~~~~~~
+The decoder is drawn from single PCells and chains of fingers, one chain for each series
+stack or parallel group of the schematic, with the schematic's sizes. It has two pairs of
+rows. The lower pair holds the register, nmos above the bottom vss rail and pmos below
+the vdd rail. The upper pair holds the select drivers and the sleep header, pmos above
+the vdd rail and nmos below the top vss rail. Between the rows of each pair runs a
+channel of horizontal M3 tracks at a pitch of 0.62 um.
+
+* Every strip that leaves its chain rises on M2 to its net's track, and every gate is
+  contacted in the channel at its net's track, on its own x, over a free strip beside it
+  or just past the chain's end. The script picks the place that constrains the track
+  order least and then assigns the tracks bottom up (a left-edge pass with the vertical
+  constraints of the risers and poly lines), one net a track unless two nets' spans part.
+* dl and dlb have gates in both rows of a channel, so each has one track for the lower
+  row and one for the upper row, joined at its driving column.
+* Strips of one net at the touching ends of two neighbouring chains are joined by an M1
+  jumper beyond their rail-side ends, so only one of them rises. Stack nodes inside a
+  chain are joined by an M1 strap on the rail side where no supply strip lies between,
+  and otherwise take a track of their own.
+* The ports and the nets that cross from the register to the drivers (pdb, dl, pd, enp,
+  enz, enn) run on M2 columns at the left edge, where neither pair has devices. The two
+  vss rails are joined by an M2 column at the right edge.
+* The register is ordered slave P, master P, the enables and enz, master N, slave N, so
+  the held and master nodes stay within a few chains. The nand2 nmos of each select has
+  the output at both ends and dl on the outer gates, so that the dl contacts can sit
+  past the chain.
+
+The cell is 48.4 um by 29.7 um, over the 40 um aimed at, and uses no metal above Metal3.
+Its ports are on M2 at the cell's edges: above, below, dl, pdb, bpos and bneg on the
+bottom edge, the six selects on the top edge, and vdd and vss on the 0.6 um M1 rails.
+
+Its wiring is too heavy for the register's small gates. The extraction gives 6.6 fF on
+heldp, 6.1 fF on heldn, 8.7 fF on masterpb and 8.0 fF on masternb, against a few fF of
+gate load each in the schematic, and at the slow corner the selects come 0.47 to 0.50 ns
+after dl (limit 0.3 ns) and the comparator decides in 0.802 ns (limit 0.8 ns). The
+attempts are in the failure notes ("Stage decoder wiring slows the selects").
+
 comparator
 ~~~~~~~~~~
 Six rows from the bottom: the tail, the input pairs, the latch nmos, the latch and reset
@@ -120,8 +168,11 @@ Results
 -------
 DRC (the kit's KLayout deck, density and antenna rules not run) and LVS (Magic and
 netgen) from ``signoff run signoff/{cell}.toml`` of 2026-12-23 on this machine, each
-SIGNOFF PASS. Wiring is the total capacitance that
-the extraction adds. Row figures are from the extracted layout.
+SIGNOFF PASS. The rows of tgate_sh and stage_decoder are from the same command of
+2026-12-24 on branch decoder: tgate_sh passed, and stage_decoder passed DRC, LVS and
+extraction but missed its row. Its bench loads each select with two drawn tgates, so
+``signoff/stage_decoder.toml`` checks the tgate as well. Wiring is the total capacitance
+that the extraction adds. Row figures are from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +204,24 @@ the extraction adds. Row figures are from the extracted layout.
      -
      - 1355 ohm
      -
+   * - tgate_sh
+     - 147.2
+     - 21.5
+     - clean
+     - 2 devices, 5 ports
+     - on-resistance spread over 0.30 to 0.80 V, at most 220 ohm (tgate_sh_ron)
+     -
+     - 192 ohm
+     -
+   * - stage_decoder
+     - 1438.2
+     - 210.4
+     - clean
+     - 87 devices, 14 ports
+     - dl to select and complement at half swing, at most 0.3 ns (stage_decoder)
+     - 0.165 ns
+     - 0.497 ns (missed)
+     - 0.118 ns
    * - mdac_caps
      - 3955.7
      - 134.2

@@ -189,6 +189,7 @@ class Row:
         self.cell, self.kit, self.lower = cell, kit, lower
         self.chains = chains
         self.x = x
+        self.exited = set()
         self.height = max(c.w / len(c.gates) for c in chains if c)
 
     def place(self, edge):
@@ -283,8 +284,10 @@ def stage_decoder(kit):
     exits = {"rn": ("above", "below", "bpos", "bneg"), "dn": ("dacp", "dacpb", "dacz", "daczb", "dacn", "dacnb")}
     channels = {"rn": channel_r, "rp": channel_r, "dp": channel_d, "dn": channel_d}
     placed = {}
+    # the ties stand 0.12 beyond the outer rails, so the ports reach that far to sit on the edge
+    bottom, top = bottom_rail[0] - 0.12, top_rail[1] + 0.12
     for key, row in rows.items():
-        wire_strips(cell, row, channels[key], counts, rails[key], exits.get(key, ()), bottom_rail[0], top_rail[1], placed)
+        wire_strips(cell, row, channels[key], counts, rails[key], exits.get(key, ()), bottom, top, placed)
     for key, row in rows.items():
         wire_gates(cell, row, channels[key], placed)
 
@@ -299,15 +302,15 @@ def stage_decoder(kit):
     # SPINE
     x = spine["pdb"]
     end = channel_r.y(channel_r.track["pdb"])
-    vwire(cell, "metal2", x, bottom_rail[0], end + 0.145)
+    vwire(cell, "metal2", x, bottom, end + 0.145)
     via(cell, x, end, "metal2", "metal3")
-    label(cell, "metal2", "pdb", x, bottom_rail[0] + 0.1)
+    label(cell, "metal2", "pdb", x, bottom + 0.1)
     x = spine["dl"]
     levels = [channel.y(channel.track[net]) for channel in (channel_r, channel_d) for net in ("dl.low", "dl.high")]
-    vwire(cell, "metal2", x, bottom_rail[0], max(levels) + 0.145)
+    vwire(cell, "metal2", x, bottom, max(levels) + 0.145)
     for y in levels:
         via(cell, x, y, "metal2", "metal3")
-    label(cell, "metal2", "dl", x, bottom_rail[0] + 0.1)
+    label(cell, "metal2", "dl", x, bottom + 0.1)
     for net in CROSSING[1:]:
         x = spine[net]
         low, high = channel_r.y(channel_r.track[net]), channel_d.y(channel_d.track[net])
@@ -501,10 +504,12 @@ def wire_strips(cell, row, channel, counts, rail, exits, bottom, top, placed):
                     else:
                         via(cell, x, track, "metal2", "metal3")
                         placed.setdefault(round(track, 3), []).append((x, "strip"))
-                if net in exits and row.lower:
+                if net in exits and row.lower and net not in row.exited:
+                    row.exited.add(net)
                     vwire(cell, "metal2", x, bottom, column[1] + 0.1)
                     label(cell, "metal2", net, x, bottom + 0.1)
-                if net in exits and not row.lower:
+                if net in exits and not row.lower and net not in row.exited:
+                    row.exited.add(net)
                     vwire(cell, "metal2", x, column[3] - 0.1, top)
                     label(cell, "metal2", net, x, top - 0.1)
             if net not in SUPPLIES and not strapped(chain, net, counts) and device.width < 0.6:

@@ -105,3 +105,46 @@ pSD as an abutted tie (pSD.e), and LVS found a pnpMPA there. The vdd rails were 
 so that each tie's active area keeps 0.03 um from the pSD (pSD.d1). The same deck also
 flagged pSD, EXTBlock and SalBlock gaps under 0.31 um between the common-mode resistor
 array and the nulling resistor beside it; the nulling resistor now lies 0.5 um further out.
+
+Kit latches too slow for the decision register
+----------------------------------------------
+We first meant to build the register from the kit's latches (sg13g2_dllrq_1 for the
+masters, sg13g2_dlhrq_1 for the slaves, sg13g2_nor2b_1 and sg13g2_nor3_1 for the N clear
+and enz) and to draw only the header and the select drivers. In the schematic, with
+``signoff sim signoff/dunpac.toml stage_decoder --corner slow,tt,fast``, the selects
+came 0.631 ns after dl at slow (0.225 ns with the drawn-transistor register) and a line
+that must stay off moved by 795 mV, because an enable set 0.5 ns before dl through a
+latch and its output load was still moving when dl rose. The register stays in
+transistors, as in the schematic.
+
+Stage decoder wiring slows the selects
+--------------------------------------
+The drawn decoder passes DRC and LVS (87 devices, 14 ports), but at the slow corner its
+selects come later than the 0.3 ns of row decoder_select, and its held nodes load the
+comparator enough that comparator_decision misses 0.8 ns. Removing groups of extracted
+capacitors in copies of the slow run of ``signoff run signoff/stage_decoder.toml`` showed
+the cause. Without any wire capacitor the selects came after 0.211 ns, without those on
+masterpb and masternb after 0.257 ns (first placement) and 0.293 ns (third), and without
+those on heldp and heldn after 0.332 ns and 0.396 ns. The master nand gates are 0.5 um
+wide and the held nodes are driven by the comparator through a 0.5 um transmission gate,
+so a few fF of wiring is already more than their gate load.
+
+* First placement, one row pair for the register in schematic order and 0.72 um tracks:
+  heldp 9.2 fF, masterpb 11.7 fF, selects after 0.584 ns at slow with a 514 mV glitch
+  (Magic's netlist), comparator_decision 0.813 ns at slow (merged netlist).
+* Register reordered so that the held and master nodes stay within a few chains, gates
+  of one net aligned between the rows, M1 jumpers between neighbouring chains and
+  0.62 um tracks with square M2 pads on the gate contacts: heldp 6.6 fF, masterpb 8.7 fF,
+  selects after 0.497 ns (Magic's netlist) and 0.468 ns (merged netlist, ``signoff sim
+  signoff/dunpac.toml stage_decoder --corner slow``) with a 143 mV glitch, and
+  comparator_decision 0.802 ns (``signoff sim signoff/dunpac.toml comparator_speed
+  --corner slow``).
+* Both master nands at twice their width, tried on a copy of the extracted netlist of the
+  second placement only (not drawn): selects after 0.324 ns with a 15 mV glitch. This
+  adds gate load to the held nodes, which the comparator already cannot afford.
+
+The register channel holds 13 tracks, most of them for nets that span the row (dl and dlb
+twice, pd, pdb, enp, enz, enn), so every connection between an nmos and a pmos of the
+register crosses about 9.6 um. A register drawn as compact gates with the nmos and pmos
+of each gate a few um apart, and the global nets kept out of that region, should bring
+the held and master nodes near the schematic's load; that has not been tried.
