@@ -13,14 +13,13 @@ SUPPLIES = ("vss", "vdd")
 class Chain:
     """A multi-finger PCell whose strips and gates carry the listed nets."""
 
-    def __init__(self, kind, w, l, strips, gates, shift=0.0):
+    def __init__(self, kind, w, l, strips, gates):
         self.kind, self.w, self.l = kind, w, l
         self.strips, self.gates = strips, gates
-        self.shift = shift
 
 
-def n(w, strips, gates, l=0.13, shift=0.0):
-    return Chain("nmos", w, l, strips, gates, shift)
+def n(w, strips, gates, l=0.13):
+    return Chain("nmos", w, l, strips, gates)
 
 
 def p(w, strips, gates, l=0.13):
@@ -93,7 +92,6 @@ def header():
 
 DRIVERS = [MIDDLE] + select("p", "enp") + select("z", "enz") + select("n", "enn") + [(header(), None), (header(), None)]
 
-BOTTOM_PORTS = ["pdb", "dl"]
 SPLIT = ("dl", "dlb")  # nets with gates in both rows of a channel get a track for each row
 CROSSING = ["dl", "pd", "enp", "enz", "enn"]
 SPINE = 0.55  # column pitch of the ports and crossings
@@ -102,10 +100,9 @@ SPINE_WIDTH = 0.4 + SPINE * (len(SPINE_ORDER) - 1)
 
 
 class Terminal:
-    def __init__(self, net, x, kind, layer="metal2", span=(0, 0), line=None, real=None):
-        self.net, self.x, self.kind, self.layer = net, x, kind, layer
+    def __init__(self, net, x, kind, line=None, real=None):
+        self.net, self.x, self.kind = net, x, kind
         self.real = real or net
-        self.span = span  # x extent relative to x
         self.line = line
 
 
@@ -202,7 +199,7 @@ class Row:
                 continue
             width = chain.w / len(chain.gates)
             y = edge - width if self.lower else edge
-            self.devices.append(Mos(self.cell, self.kit, chain.kind, chain.w, chain.l, len(chain.gates), x + chain.shift, y))
+            self.devices.append(Mos(self.cell, self.kit, chain.kind, chain.w, chain.l, len(chain.gates), x, y))
 
     @property
     def rail_edge(self):
@@ -222,7 +219,7 @@ def layout_pair(kit, scratch, blocks, start):
             middle = x
             width = SPINE_WIDTH
         else:
-            width = max(chain_width(kit, c, scratch) + c.shift for c in block if c)
+            width = max(chain_width(kit, c, scratch) for c in block if c)
         x += width + GAP
     return places, middle, x - GAP
 
@@ -361,7 +358,7 @@ def collect(channel, lower, upper, counts):
         for chain, x in zip(row.chains, row.x):
             if chain is None:
                 continue
-            probe = Mos(gdstk.Cell("probe"), row.kit, chain.kind, chain.w, chain.l, len(chain.gates), x + chain.shift, 0)
+            probe = Mos(gdstk.Cell("probe"), row.kit, chain.kind, chain.w, chain.l, len(chain.gates), x, 0)
             chain.strip_x = [probe.centre(i) for i in range(len(chain.strips))]
             chain.gate_x = [(a + b) / 2 for a, b in probe.gates]
             previous = row.chains[row.chains.index(chain) - 1] if row.chains.index(chain) else None
