@@ -77,6 +77,16 @@ under both devices, so a has the four inner strips and b the five outer ones, as
 schematic's junction areas assume. The pmos sits in an NWell of its own whose ntap1 is
 wired to the a bus, not to vdd. The cell has no vdd port. It is 16.4 um by 9.0 um.
 
+Because the well sits on the input, the held side (b, on the OTA output through the flip
+switch) forward-biases the pmos drain junction whenever it stands above the input in
+hold. In a copy of the sah_hold deck at the fast corner (ff, 1.32 V, 85 C, drawn switch
+extracted) b stood at most 0.549 V above a, on the full-scale step of the bench. With the
+switch off, the drawn switch draws 0.7 nA at 0.2 V, 160 nA at 0.50 V and 503 nA at
+0.55 V from b at the same corner (a DC sweep of b with a at 0.30 V). That current is
+supplied by the OTA through the flip switch while the input moves, and the held result
+is covered by rows sah_settling and sah_linearity at fast: 0.0038 % and 0.0825 mV
+(``signoff sim signoff/dunpac.toml sah_hold --corner fast``, both met).
+
 stage_decoder
 ~~~~~~~~~~~~~
 The decoder is drawn from single PCells and chains of fingers, one chain for each series
