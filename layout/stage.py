@@ -55,8 +55,8 @@ SIDE_NETS = {
 OTA_CLOCKS = {"rst": ("rsts", -3.0), "rstb": ("rstsb", -3.6), "pha": ("pha", -4.2), "phab": ("phab", -4.8),
               "phr": ("phs", -5.4), "phrb": ("phsb", -6.0)}
 # the decoder, flipped so that its selects face the channel, and the track above it
-DECODER_Y = 131.02
-DECODER_SHIFT = 0.3  # selects clear of the gates' risers and the centre column
+DECODER_BOTTOM = 99.4
+DECODER_SHIFT = -0.4  # selects clear of the gates' risers and the centre column
 TOP_Y = {net: 132.0 + PITCH * index for index, net in enumerate(["pdb", "dl", "above", "below", "bpos", "bneg"])}
 LANE = {"voutp": -57.0, "pha": -57.6, "phab": -58.2, "phs": -58.8, "phsb": -59.4}
 COMPARATOR_X = 38.0
@@ -226,8 +226,9 @@ def stage(kit):
     # The selects drop straight to their tracks but dacn, which jogs clear of a gate's
     # riser below the decoder. The inputs and outputs rise to the tracks above it, and the
     # supply rails reach the straps on M5, over the comparators.
-    (x_low, _), (x_high, _) = children["stage_decoder"][0].bounding_box()
-    decoder = Placed(cell, children["stage_decoder"], -(x_low + x_high) / 2 + DECODER_SHIFT, DECODER_Y, flip=True)
+    (x_low, _), (x_high, y_high) = children["stage_decoder"][0].bounding_box()
+    decoder = Placed(cell, children["stage_decoder"], -(x_low + x_high) / 2 + DECODER_SHIFT, DECODER_BOTTOM + y_high,
+                     flip=True)
     for net in ("dacp", "dacpb", "dacz", "daczb", "dacn", "dacnb"):
         x, y = decoder.port(net)
         drop(cell, x, y, Y_CHANNEL[net], "metal2", "metal3")
@@ -251,11 +252,11 @@ def stage(kit):
             label(cell, "metal3", net, -EDGE + 0.3, TOP_Y[net])
     rails = {net: [decoder.at(0, lab.origin[1])[1] for lab in children["stage_decoder"][0].labels if lab.text == net]
              for net in ("vss", "vdd")}
-    # the decoder's own vss spine runs up its left end, so its rails are reached at the right
-    x = decoder.at(x_high - 0.31, 0)[0]
-    for net, strap in (("vss", VSS_X), ("vdd", VDD_X)):
+    # vss is reached on the decoder's own M2 spine at its right end, vdd on its rail beside it
+    for net, strap, u, bottom in (("vss", VSS_X, x_high - 0.35, "metal2"), ("vdd", VDD_X, x_high - 2.16, "metal1")):
+        x = decoder.at(u, 0)[0]
         for y in rails[net]:
-            via(cell, x, y, "metal1", "metal5")
+            via(cell, x, y, bottom, "metal5")
             hwire(cell, "metal5", x, strap, y, 0.6)
             via(cell, strap, y, "metal2", "metal5")
 
