@@ -9,11 +9,14 @@ xtail tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.240p ad=3.040p ps=26.12
 xinp firstp inp tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.100p ad=7.600p ps=53.64u pd=43.04u
 xinn firstn inn tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.100p ad=7.600p ps=53.64u pd=43.04u
 * cascoded loads at the current density of the second-stage drivers, so that current is
-* a fixed multiple of the tail at every corner and the cascode bias tracks both
-xloadp loadfootp loadgate vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
-xloadn loadfootn loadgate vss vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
-xloadcascp firstp cascbias loadfootp vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
-xloadcascn firstn cascbias loadfootn vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.720p ad=1.520p ps=17.36u pd=8.76u
+* a fixed multiple of the tail at every corner and the cascode bias tracks both.
+* 11u in place of 8u sets that multiple near 4.5 (about 230 uA a side), because the high-side
+* sources at +0.21 V a side on 1.08 V need the lower current to stay out of triode. At 12u
+* the second stage was too slow for the sample-and-hold loop (61.5 deg at the fast corner).
+xloadp loadfootp loadgate vss vss sg13_lv_nmos w=11u l=0.3u ng=2 as=3.740p ad=2.090p ps=23.36u pd=11.76u
+xloadn loadfootn loadgate vss vss sg13_lv_nmos w=11u l=0.3u ng=2 as=3.740p ad=2.090p ps=23.36u pd=11.76u
+xloadcascp firstp cascbias loadfootp vss sg13_lv_nmos w=11u l=0.3u ng=2 as=3.740p ad=2.090p ps=23.36u pd=11.76u
+xloadcascn firstn cascbias loadfootn vss sg13_lv_nmos w=11u l=0.3u ng=2 as=3.740p ad=2.090p ps=23.36u pd=11.76u
 
 * FIRST-STAGE COMMON MODE
 * About 150 kOhm each, which loads the first stage less than the input pair does.
@@ -25,17 +28,18 @@ xbypassp firstp loadgate cap_cmim w=5.8u l=5.8u
 xbypassn firstn loadgate cap_cmim w=5.8u l=5.8u
 
 * SECOND STAGE
-* drivers and cascodes 50u/0.3u at about 275 uA; the cascode lifts the NMOS output resistance,
+* drivers and cascodes 50u/0.3u at about 230 uA; the cascode lifts the NMOS output resistance,
 * which is too low at any length in this process for 60 dB from two plain stages
 xdrivep cascp firstp vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
 xdriven cascn firstn vss vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
 xcascp outp cascbias cascp vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
 xcascn outn cascbias cascn vss sg13_lv_nmos w=50u l=0.3u ng=8 as=11.375p ad=9.500p ps=66.14u pd=53.04u
-* 90u/1u current sources driven by the CMFB; long for output resistance, and wide enough to
-* stay saturated at +0.185 V a side on 1.08 V at ff, 85 C (60u gave 58.7 dB there, 120u
-* doubled the control-node gate and the common mode converged too slowly)
-xsourcep outp ctrl vdd vdd sg13_lv_pmos w=90u l=1u ng=12 as=19.350p ad=17.100p ps=110.16u pd=94.56u
-xsourcen outn ctrl vdd vdd sg13_lv_pmos w=90u l=1u ng=12 as=19.350p ad=17.100p ps=110.16u pd=94.56u
+* 120u/0.75u current sources driven by the CMFB. At +0.21 V a side on 1.08 V, ff, 85 C they
+* have 0.32 V across them, where 90u/1u came out of saturation (58.7 dB at +-0.42 V). The
+* shorter length gives more W/L for the same 90 um2 of gate on the control node, since
+* more gate there made the common mode converge too slowly.
+xsourcep outp ctrl vdd vdd sg13_lv_pmos w=120u l=0.75u ng=16 as=25.050p ad=22.800p ps=141.68u pd=126.08u
+xsourcen outn ctrl vdd vdd sg13_lv_pmos w=120u l=0.75u ng=16 as=25.050p ad=22.800p ps=141.68u pd=126.08u
 
 * COMPENSATION
 * 384 fF sets the unity-gain frequency near 270 MHz with 640 uS of input gm. It is sized
@@ -48,19 +52,21 @@ xmillerp millerp firstp cap_cmim w=16u l=16u
 xmillern millern firstn cap_cmim w=16u l=16u
 
 * CASCODE BIAS
-* diode at the cascode current density plus 10 uA across 15 kOhm, so the drivers and
+* diode near the cascode current density plus 10 uA across 12 kOhm, so the drivers and
 * the first-stage loads keep about 0.15 V across them. At 18 kOhm the low-side output
 * cascode had 0.13 V against 0.20 V of saturation at a residue of 0.37 V on the fast corner.
+* 15 kOhm suited the drivers at 275 uA; at the lower current of the 11u loads it left the
+* low-side output cascode and the load cascodes in triode at 0.34 V (ff, 85 C, 1.08 V).
 xbiassource cascbias vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
 xbiasdiode cascbias cascbias biasfoot vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u
-xbiasfoot biasfoot vss vss rppd w=0.5u l=29u
+xbiasfoot biasfoot vss vss rppd w=0.5u l=23.2u
 
 * CMFB REFERENCE
 * one eighth of a second-stage half, so its PMOS gate is the control voltage that
 * gives vcm at the output whatever the corner; the CMFB capacitors are referred to it
 xreplicadrive replicacasc loadgate vss vss sg13_lv_nmos w=6.25u l=0.3u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
 xreplicacasc replica cascbias replicacasc vss sg13_lv_nmos w=6.25u l=0.3u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u
-xreplicasource replica replica vdd vdd sg13_lv_pmos w=11.25u l=1u ng=2 as=3.825p ad=2.138p ps=23.86u pd=12.01u
+xreplicasource replica replica vdd vdd sg13_lv_pmos w=15u l=0.75u ng=2 as=5.100p ad=2.850p ps=31.36u pd=15.76u
 
 * SWITCHED-CAPACITOR CMFB
 * 50 fF each, with small L = 0.3u switches for the same reason as the tgate cell.

@@ -19,6 +19,8 @@ Y_SWITCH_P = 11.2
 Y_RESISTOR = 26.2
 Y_TOP = 25.9       # bias and replica PMOS
 Y_TOP_N = 35.0     # bias and replica NMOS
+LOAD_WIDTH = 11    # first-stage loads and load cascodes, two fingers each
+Y_LOADGATE = LOAD_WIDTH / 2 + 0.35   # centre of the load gate bars
 OTA_TRACKS = {
     "pd": 1.35, "firstcentre": 2.4, "cascp": 3.125, "phr": 2.3, "pha": 2.9, "rst": 3.5,
     "vcm": 7.1, "first": 7.2, "out": 8.0, "replica": 8.7, "ctrl": 9.4, "refreshbot": 10.0,
@@ -109,10 +111,10 @@ def ota(kit):
         # The loads and load cascodes of the two halves are mirror images, as is all their
         # wiring, so a gradient across the cell moves both outputs alike and firstp and
         # firstn carry the same wire capacitance.
-        load = Mos(cell, kit, "nmos", 8, 0.3, 2, at(1.5), 0, mirror=left)
+        load = Mos(cell, kit, "nmos", LOAD_WIDTH, 0.3, 2, at(1.5), 0, mirror=left)
         load.strap(cell, [0, 2], "bottom", reach=0.95)
         load.gate_bar(cell, "top")
-        casc = Mos(cell, kit, "nmos", 8, 0.3, 2, at(3.76), 0, mirror=left)
+        casc = Mos(cell, kit, "nmos", LOAD_WIDTH, 0.3, 2, at(3.76), 0, mirror=left)
         casc.strap(cell, [0, 2], "bottom")
         cascgate = casc.gate_bar(cell, "top")
         load.drain_via(cell, 1)
@@ -128,16 +130,17 @@ def ota(kit):
 
         # SECOND STAGE
         # Drivers, cascodes and PMOS sources are mirrored pairs for the same reason, and
-        # each half's 275 uA reaches its rail over the same length of wide metal, so the
+        # each half's 230 uA reaches its rail over the same length of wide metal, so the
         # outputs see no IR drop of their own. The cascode lies next to the load cascode and
         # the driver outside it; their shared node (cascp) is an M3 bar across both devices.
         cascode = Mos(cell, kit, "nmos", 50, 0.3, 8, at(8.7), 0, mirror=left)
         driver = Mos(cell, kit, "nmos", 50, 0.3, 8, at(15.04), 0, mirror=left)
         driver.strap(cell, [0, 2, 4, 6, 8], "bottom", reach=0.95)
-        # 275 uA a side: the sources reach the rail through one solid M1 block
+        # 230 uA a side: the sources reach the rail through one solid M1 block
         rect(cell, "metal1", driver.left, rail[3] - 0.05, driver.right, -0.3)
         cgate = cascode.gate_bar(cell, "top")
         dgate = driver.gate_bar(cell, "top")
+        cascode_outs = []
         for index in range(9):
             column = cascode.drain_via(cell, index)
             x = cascode.centre(index)
@@ -145,6 +148,7 @@ def ota(kit):
                 vwire(cell, "metal2", x, column[1], OTA_TRACKS["out"])
                 via(cell, x, OTA_TRACKS["out"], "metal2", "metal3")
                 tap("out" + name, x)
+                cascode_outs.append(x)
             else:
                 via(cell, x, OTA_TRACKS["cascp"], "metal2", "metal3")
                 tap("cascp" + name, x)
@@ -176,7 +180,7 @@ def ota(kit):
         if not left:
             # cascode-bias clamp on this side only, its gate on the clamp's gate bar
             cclamp = Mos(cell, kit, "nmos", 1, 0.13, 1, 5.75, 2.5)
-            rect(cell, "metal1", cclamp.strips[1][0], cclamp.top, cclamp.strips[1][1], 4.3)
+            rect(cell, "metal1", cclamp.strips[1][0], cclamp.top, cclamp.strips[1][1], cascgate[1] + 0.1)
             column = cclamp.drain_via(cell, 0)
             vwire(cell, "metal2", cclamp.centre(0), 0.5, column[3])
             via(cell, cclamp.centre(0), 0.5, "metal1", "metal2")
@@ -185,19 +189,23 @@ def ota(kit):
 
         # PMOS CURRENT SOURCES
         # gate bar below on the ctrl track; drains down to the outp bar, sources up to the vdd rail
-        source = Mos(cell, kit, "pmos", 90, 1, 12, at(8.75), Y_SOURCE, mirror=left)
+        source = Mos(cell, kit, "pmos", 120, 0.75, 16, at(8.75), Y_SOURCE, mirror=left)
         source.gate_bar(cell, "bottom")
-        for index in (0, 11):
+        for index in (0, 15):
             x = (source.gates[index][0] + source.gates[index][1]) / 2
             via(cell, x, OTA_TRACKS["ctrl"], "metal1", "metal3")
             tap("ctrl" + name, x)
-        for index in (1, 3, 5, 7, 9, 11):
+        for index in range(1, 16, 2):
             column = source.drain_via(cell, index)
             x = source.centre(index)
             vwire(cell, "metal2", x, OTA_TRACKS["out"], column[3])
+            # a column that lands on a cascode's output column shares its via, because two
+            # overlapping Via2 cuts merge into one of illegal size
+            if min(abs(x - other) for other in cascode_outs) < 0.5:
+                continue
             via(cell, x, OTA_TRACKS["out"], "metal2", "metal3")
             tap("out" + name, x)
-        strap = source.strap(cell, list(range(0, 13, 2)), "top", reach=0.5)
+        strap = source.strap(cell, list(range(0, 17, 2)), "top", reach=0.5)
         vdd_side = rect(cell, "metal1", at(8.6), strap[3] - 0.05, at(36.02), strap[3] + 0.55)
         rect(cell, "metal1", source.left, source.top + 0.3, source.right, vdd_side[1] + 0.05)
         y_vdd = (vdd_side[1] + vdd_side[3]) / 2
@@ -292,7 +300,8 @@ def ota(kit):
             riser(cell, x, pmos.gate_y("top"), OTA_TRACKS[pgate])
             tap(pgate + name, x)
         rect(cell, "nwell", at(8.44), Y_SOURCE - 0.31, at(36.01), 19.3)
-        rect(cell, "psd", at(27.54), Y_SWITCH_P - 0.3, at(35.88), Y_SWITCH_P + 3.3)
+        # starts inside the current source's own pSD, so the two do not leave a narrow gap
+        rect(cell, "psd", at(27.1), Y_SWITCH_P - 0.3, at(35.88), Y_SWITCH_P + 3.3)
         for net, u in CONTROLS.items():
             x = at(u)
             via(cell, x, OTA_TRACKS[net], "metal3", "metal4")
@@ -332,10 +341,10 @@ def ota(kit):
         tap("refreshtop" + name, at(36.82))
 
     # load gates joined across the centre line, up to the bundle on M4
-    rect(cell, "metal1", -2.0, 4.22, 2.0, 4.48)
+    rect(cell, "metal1", -2.0, Y_LOADGATE - 0.13, 2.0, Y_LOADGATE + 0.13)
     for x in (-U_LOADGATE, U_LOADGATE):
-        via(cell, x, 4.35, "metal1", "metal4")
-        vwire(cell, "metal4", x, 4.35, Y_BUNDLE["loadgate"])
+        via(cell, x, Y_LOADGATE, "metal1", "metal4")
+        vwire(cell, "metal4", x, Y_LOADGATE, Y_BUNDLE["loadgate"])
         via(cell, x, Y_BUNDLE["loadgate"], "metal3", "metal4")
         tap("loadgate", x)
 
@@ -404,7 +413,8 @@ def ota(kit):
     # bundle come up on M4. The replica source and cascode are stacked drain to drain.
     clampctrl = Mos(cell, kit, "pmos", 1, 1, 1, -6.0, Y_TOP)
     clampreplica = Mos(cell, kit, "pmos", 1, 1, 1, -3.9, Y_TOP)
-    replicasource = Mos(cell, kit, "pmos", 11.25, 1, 2, -1.7, Y_TOP)
+    # origin chosen so that its drain strip lies under the replica cascode's
+    replicasource = Mos(cell, kit, "pmos", 15, 0.75, 2, -1.45, Y_TOP)
     biassource = Mos(cell, kit, "pmos", 2, 1, 1, 1.78, Y_TOP)
     wakep = Mos(cell, kit, "pmos", 1.5, 0.3, 1, 3.88, Y_TOP)
     waken = Mos(cell, kit, "nmos", 1, 0.3, 1, 6.46, Y_TOP, mirror=True)
@@ -476,7 +486,7 @@ def ota(kit):
     wake = waken.gate_bar(cell, "top")
 
     # bias foot resistor, five segments from the diode's source up to the vss rail
-    heads = resistor_array(cell, kit, 1.9, Y_TOP_N + 0.3, 5, 5.8, 0.9)
+    heads = resistor_array(cell, kit, 1.9, Y_TOP_N + 0.3, 5, 4.64, 0.9)
     diode.drain_via(cell, 0)
     x, y, _ = heads[0]
     hwire(cell, "metal2", diode.centre(0) - 0.145, x + 0.145, 36.0, 0.29)
