@@ -61,7 +61,7 @@ Blocks
      - Content
    * - ota
      - two-stage Miller OTA, PMOS input pair (40u/0.3u) on 76 uA, cascoded NMOS second
-       stage at 275 uA a side, 384 fF Miller capacitors with 1.6 kOhm nulling resistors.
+       stage at 230 uA a side, 384 fF Miller capacitors with 1.6 kOhm nulling resistors.
        First-stage common mode by 150 kOhm rppd resistors to the load gates. The
        switched-capacitor CMFB acts on the second-stage PMOS sources and is referred to a
        one-eighth replica of a second-stage half. In the idle phase the outputs are tied

@@ -104,8 +104,8 @@ The cell is 78.8 um by 50.1 um.
 * The loads and load cascodes, the drivers, cascodes and PMOS current sources, the Miller
   capacitors, the nulling and common-mode resistors, the bypass capacitors and the CMFB
   capacitors and switches are mirrored pairs, wiring included. The extraction gives
-  26.9 fF of wiring on firstp against 27.2 fF on firstn, and 30.6 fF on each output.
-* Each half's 275 uA flows through a solid M1 block into the vss rail and from the vdd
+  27.3 fF of wiring on firstp against 27.6 fF on firstn, and 37.0 fF on each output.
+* Each half's 230 uA flows through a solid M1 block into the vss rail and from the vdd
   rail through another, and through 0.6 um M3 bars for cascp and the output.
 * Each 150 kOhm common-mode resistor is 20 segments of 14.5 um in series, firstp at the
   inner end, and the 384 fF Miller capacitor lies over it with its bottom plate on firstp.

@@ -138,3 +138,44 @@ The first ``sah_hold`` post script read the input 1 ns before the hold phase, wh
 the opening input switch kicks the input pin through its 50 ohm. The inputs came out up
 to 5 mV off their levels at tt and slow, and the departures from the straight line read
 1.6 and 3.3 mV. Reading the input 5 ns before the hold gave 0.024 and 0.034 mV.
+
+Gain fell at the largest residue of the threshold budget
+--------------------------------------------------------
+Row ota_swing_gain stopped at +-0.37 V, the residue that a comparator offset of 60 mV
+allows. The whole threshold budget of the plan (offset 60 mV, ladder and kickback 15 mV,
+timing skew 10 mV) lets a residue reach +-0.42 V, and there the extracted OTA of commit
+dfbf61d gave 58.71 dB at ff, 85 C, 1.08 V (``signoff sim benches/crossings.toml ota_ac
+--corner ff_low --at residue=-0.42,0.42``). Rows ota_swing_gain_budget and
+ota_swing_gain_budget_low_supply now hold the gain at +-0.42 V.
+
+The operating point of that run at +0.42 V shows the cause. The high-side PMOS source had
+0.330 V across it against 0.297 V of saturation and 111 uS of output conductance, where
+the low-side one had 16.6 uS. The low side was short too: its output cascode had 0.153 V
+against 0.187 V, and both first-stage load cascodes sat about 20 mV inside triode. With
+0.32 V across it, no PMOS of sane size does much better. A sweep of single devices at
+ff, 85 C and 343 uA gave at least 55 uS for every size up to 270u/1u, so the sources
+alone could not restore the gain.
+
+We tried these changes on the extracted netlist of dfbf61d, with device sizes edited in
+a copy of the run folder, at ff, 85 C, 1.08 V and +0.42 V:
+
+* Sources 135u/1u: 59.79 dB. This also adds half again to the gate on the control node.
+* Drivers and output cascodes 40u, for less second-stage current: 59.71 dB.
+* First-stage loads 10u, which lowers the second-stage current through the mirror ratio:
+  60.44 dB. Adding 120u/0.75u sources, which keep 90 um2 of gate, gave 60.61 dB.
+* As the last, with the cascode foot at 12 kOhm in place of 15 kOhm: 61.19 dB. The lower
+  current left the output cascodes and the load cascodes short of room, and the lower
+  foot returns it to them. At 10 kOhm the drivers went into triode (60.53 dB).
+* Loads 12u with the same sources and foot: 62.19 dB, but ``sah_ac`` fell from 70.3 to
+  61.5 deg at the fast corner, as the second stage lost speed.
+
+The circuit keeps the loads at 11u (about 230 uA a side at tt), the sources at 120u/0.75u
+with the replica at 15u/0.75u, and the cascode foot at 12 kOhm. Drawn and extracted
+(commit 521f0a5, ``signoff sim signoff/dunpac.toml ota_ac``), the gain at +-0.42 V is
+67.52, 67.84 and 63.49 dB at tt, slow and fast, and 61.84 dB at ff, 85 C, 1.08 V. The
+sample-and-hold keeps 66.15, 65.24 and 63.35 deg in ``sah_ac``.
+
+The lower current gives back some speed margin for the gain. ``ota_loop`` went from
+85.7 / 92.3 / 79.4 deg to 79.7 / 86.3 / 73.9 deg at tt, slow and fast. The settling error
+of ``stage_settle`` at slow went down from 0.1259 % to 0.0335 %, and the active power at
+tt from 6.146 to 4.516 mW.
