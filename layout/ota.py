@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import Mos, hwire, label, rect, riser, track, via, vwire, substrate_tie, well_tie
+from parts import Mos, hwire, label, rect, riser, substrate_tie, top_via, track, via, vwire, well_tie
 
 
 # The two halves are mirror images about x = 0: the p half (inp's drain firstp, outp) on the
@@ -73,13 +73,6 @@ def resistor_array(cell, kit, x0, y0, count, length, pitch, mirror=False):
 def cap(cell, kit, x, y, size):
     """cap_cmim with its MIM's lower left corner at (x, y)."""
     cell.add(gdstk.Reference(kit.device("cmim", w=f"{size}u", l=f"{size}u"), (x, y)))
-
-
-def top_via(cell, x, y):
-    """TopVia1 with its M5 pad and a TopMetal1 pad."""
-    rect(cell, "topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    rect(cell, "metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    rect(cell, "topmetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
 def ota(kit):
