@@ -47,9 +47,10 @@ xflipp cfp outp phi1 phi1b vdd 0 tgate
 xflipn cfn outn phi1 phi1b vdd 0 tgate
 xdacp csp dacp phi1 phi1b vdd 0 tgate
 xdacn csn dacn phi1 phi1b vdd 0 tgate
-* top-plate parasitic, estimated
-ctopp sump 0 4f
-ctopn sumn 0 4f
+* summing-node wiring outside the array and the OTA, from the drawn stage's extraction
+* (21.8 and 22.0 fF on topp and topn, against 15.4 and 15.5 fF in the two cells alone)
+ctopp sump 0 6.4f
+ctopn sumn 0 6.5f
 
 * LOOP-GAIN PROBES, ZERO AT DC
 * Cf of the positive output returns to sump, so sump drives the inverting input.
