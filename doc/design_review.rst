@@ -445,3 +445,97 @@ Claims checked and dropped:
 
 Not shown by the review: coupling from the logic's edges through the supplies and the
 substrate into the sampling instant, because the benches tie VSSD and VSSA to one ground.
+
+Review of the drawn cells
+-------------------------
+
+A review read the layout, the extracted netlists and the benches of the drawn cells, and
+ran short block benches. Each case below was given a run and a row of the project's own
+configuration. Figures are from the extracted layout, run one bench at one corner on
+this machine at the commit named; the whole of CI has not been run since (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 22 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - E1
+     - ``mdac_ratio`` drove both sides of the array in phase, so couplings between the
+       sides added where in the converter they subtract. The p-side tabs crossed the topn
+       bus and the dummy ring floated. Driven in antiphase, the p side read +0.136 % at tt
+       and 0.151 % at fast (limit 0.15 %).
+     - serious
+     - Array split by side, Cs Cf Cf Cs in each half, top plates towards their own bus and
+       bottom plates away from it, so no wire crosses the other side; dummies one net on a
+       vss pin. The bench drives the n side in antiphase and prints each side's signed
+       error.
+     - ``signoff run signoff/mdac_caps.toml`` (row mdac_ratio, every corner) and
+       ``signoff sim benches/crossings.toml mdac_ratio`` at the four crossings, commit
+       cc36dfe
+     - -0.066 % at tt, -0.060 % at slow, -0.074 % at fast on both sides, -0.060 to
+       -0.074 % at the crossings. SIGNOFF PASS, the planted track short caught by LVS.
+   * - E2
+     - The gain row stopped at +-0.37 V, but the threshold budget lets residues reach
+       +-0.42 V, where the OTA gave 58.71 dB at ff, 85 C, 1.08 V. The high-side PMOS
+       source had 0.33 V across it and 111 uS of output conductance.
+     - serious
+     - First-stage loads 11u in place of 8u, so the second stage runs at about 230 uA a
+       side; sources 120u/0.75u and replica 15u/0.75u (same gate area); cascode foot
+       12 kOhm.
+     - ``signoff sim signoff/dunpac.toml ota_ac`` at tt, slow and fast and ``signoff sim
+       benches/crossings.toml ota_ac --corner ff_low``, commit 521f0a5 (rows
+       ota_swing_gain_budget and ota_swing_gain_budget_low_supply)
+     - 67.52, 67.84 and 63.49 dB, and 61.84 dB at ff, 85 C, 1.08 V (limit 60). S/H phase
+       margin 63.35 deg at fast (limit 60), active power 4.516 mW at tt. Failure note
+       "OTA gain at the largest residue".
+   * - E3
+     - The finger merge read fast: comparator_speed at ss, 85 C, 1.08 V gave 0.766 ns on
+       the merged netlist against 0.794 ns on Magic's.
+     - serious
+     - The kit gives an instance of ng fingers one finger's outer fringe, so the merge now
+       writes parallel fingers as one instance with m = count at the finger's width.
+       ``make merge-check`` holds the merged netlists against Magic's fingers within 1 %.
+     - ``make merge-check`` (comparator_speed at ss, 85 C, 1.08 V, ota_ac at ff_low,
+       tgate_ron at slow), commit 69ff5b2; row comparator_decision_hot
+     - Every figure within 0.3 % (0.75252 against 0.75253 ns). With the SR latch's pmos at
+       vdd at L = 0.13 um the decision took 0.7525 ns with the schematic decoder, but
+       0.808 ns with the drawn decoder's register wiring on the comparator's output
+       (missed, in signoff/pending).
+   * - E4
+     - Resistor bodies came out of the extraction as floating nets, 97.1 fF of the OTA's
+       444 fF of wiring.
+     - serious
+     - ``layout/merge_fingers.py`` ties each body to its resistor, its coupling capacitors
+       split onto the two heads; its capacitance to the substrate is dropped, since the
+       kit's rppd model holds it.
+     - ``signoff sim signoff/dunpac.toml ota_ac`` at tt, slow, fast and ff_low, and
+       ``stage_settle --corner slow``, commit cee127f
+     - Phase margin 1.4 to 1.7 deg lower and crossover 2 to 3 % lower, every row met;
+       stage_settle 0.1173 % at slow (limit 0.2).
+
+Cases below the serious level:
+
+* The comparator's clock couples 0.92 fF to latchl and 0.82 fF to latchr, and its inputs
+  load unequally (1.97 fF on inp, 2.92 fF on inn). Not changed; comparator_balance, which
+  holds the trip point with no mismatch within 10 mV, includes both (-2.67 to -2.96 mV).
+* The OTA's gate-to-drain wiring differs by side (1.006 against 0.793 fF) and loadgate
+  couples 0.137 fF to phrb. Not changed; every extracted bench carries both.
+* The input pair's well, tied to the tail, has no capacitance to the substrate in the
+  extracted netlist (about 24 fF by the kit's diode model at 0.65 V). Not yet covered: no
+  bench was run with it added.
+* ``first_mdac.inc`` added a 4 fF top-plate estimate on top of the extracted array. The
+  drawn stage's extraction gives 21.8 fF on topp against 15.4 fF in the array and the OTA
+  alone, so the estimate is now 6.4 fF (6.5 fF on topn), taken from that extraction.
+* The array put the p side on the outer units and the n side on the inner ones. Covered:
+  the split array makes the sides mirror images, so a gradient symmetric about the centre
+  moves both alike.
+* The antenna rules are not run by signoff. Not yet covered.
+* The S/H input switch's well, tied to its input, is forward-biased in hold at full scale
+  and 85 C: the held side stands up to 0.549 V above the input at fast, where the drawn
+  switch draws 503 nA. Covered by sah_settling and sah_linearity at fast, met at
+  0.0038 % and 0.0825 mV (``signoff sim signoff/dunpac.toml sah_hold --corner fast``).
