@@ -27,6 +27,11 @@ def column_x(column):
     return (column - len(COLUMNS) // 2) * PITCH - MIDDLE
 
 
+def tab_x(column):
+    """x of the bottom-plate tab of an active column."""
+    return column_x(column) + (0.6 if TAB_LEFT[column] else UNIT - 0.6)
+
+
 def cap_unit(cell, kit, x, y):
     cell.add(gdstk.Reference(kit.device("cmim", w=f"{UNIT}u", l=f"{UNIT}u"), (x, y)))
 
@@ -78,7 +83,7 @@ def mdac_caps(kit):
         cap_unit(cell, kit, x, 0)
         centre = x + MIDDLE
         rect(cell, "topmetal1", centre - 0.82, -CLEAR - 1.64, centre + 0.82, 0.5)
-        tab = x + 0.6 if TAB_LEFT[column] else x + UNIT - 0.6
+        tab = tab_x(column)
         rect(cell, "metal5", tab - 0.3, UNIT + 0.5, tab + 0.3, TRACK[net])
         via(cell, tab, TRACK[net], "metal3", "metal5")
         ends.setdefault(net, []).append(tab)

@@ -3,7 +3,7 @@ import math
 import gdstk
 
 from comparator import comparator
-from mdac_caps import COLUMNS, MIDDLE, TAB_LEFT, TRACK, UNIT, column_x, mdac_caps
+from mdac_caps import CLEAR, COLUMNS, MIDDLE, TRACK, UNIT, column_x, mdac_caps, tab_x
 from nswitch import nswitch
 from ota import ota
 from parts import hwire, label, rect, top_via, via, vwire
@@ -115,8 +115,8 @@ def stage(kit):
     # SUMMING NODES
     # Each bus runs on from its inner end to the column above the OTA's input track;
     # topp drives inn and topn drives inp, as in the schematic.
-    array = Placed(cell, children["mdac_caps"], 0, ARRAY_Y)
-    bus_low, bus_high = ARRAY_Y - 1.34 - 1.64, ARRAY_Y - 1.34
+    Placed(cell, children["mdac_caps"], 0, ARRAY_Y)
+    bus_low, bus_high = ARRAY_Y - CLEAR - 1.64, ARRAY_Y - CLEAR
     for side, pin in ((-1, "inn"), (1, "inp")):
         x = side * SUM_X
         _, y = amplifier.port(pin)
@@ -131,10 +131,8 @@ def stage(kit):
         x_drain, y_drain = switch.port("a")
         via(cell, x_drain, y_drain, "metal2", "metal5")
         top_via(cell, x_drain, y_drain)
-        x_source, y_source = switch.port("b")
-        via(cell, x, y_source, "metal1", "metal3")
-        x_gate, y_gate = switch.port("en")
-        via(cell, x, y_gate, "metal1", "metal3")
+        via(cell, x, switch.port("b")[1], "metal1", "metal3")
+        via(cell, x, switch.port("en")[1], "metal1", "metal3")
         x_tie, y_tie = switch.port("vss")
         rect(cell, "metal1", x_tie - 0.25, 42.5, x_tie + 0.25, y_tie)
     hwire(cell, "metal3", -SUM_X - 0.145, SUM_X + 0.145, SWITCH_Y - 0.33)
@@ -192,7 +190,7 @@ def stage(kit):
     # the bottom-plate tracks run on to the drops of their gates
     for column, net in enumerate(COLUMNS):
         if net != "dummy":
-            tracks[net].append(column_x(column) + (0.6 if TAB_LEFT[column] else UNIT - 0.6))
+            tracks[net].append(tab_x(column))
     for net, xs in tracks.items():
         y = ARRAY_Y + TRACK[net]
         hwire(cell, "metal3", min(xs) - 0.145, max(xs) + 0.145, y, 0.29)
