@@ -334,6 +334,8 @@ The AC runs then take their operating point from DC paths that hold the summing 
 the output and the CMFB control node where the transient left them. ngspice's transient
 fallback for the operating point (``optran``) is turned off in these benches and in
 ``ota_step``, so a point that Newton, gmin or source stepping cannot reach stops the run.
+The model's S/H and MDAC runs keep the fallback for their small-signal point, bounded by
+its 20 mV check, because one mismatch sample at slow needs it.
 Each margin is the angle of -T at the last 0 dB crossing, wrapped into (-180, 180] deg.
 
 The kit's cap_cmim model has no bottom-plate parasitic. In the MDAC and sample-and-hold

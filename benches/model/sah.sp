@@ -9,6 +9,10 @@ rcm cmsource vcm 20
 vcmisource cmisource 0 0.25
 rcmi cmisource vcmi 20
 xbias vbp vbn ready pd pdb vdd 0 bias
+* the bias cell's start-up latch (kq, kqn) and ready path have a second, unpowered state that
+* Newton and source stepping fell into on the hold operating point of one mismatch sample at
+* slow; the nodesets start every operating point from the released state the transient holds
+.nodeset v(xbias.kq)={vdd} v(xbias.kqn)=0 v(xbias.gs)={vdd} v(xbias.gd)={vdd} v(xbias.ok)={vdd}
 
 * CLOCK AND CONTROL LINES THROUGH 50 OHM
 * the OTA reset follows the wake window, as the clock generator's line does

@@ -58,6 +58,18 @@ small-signal runs that follow now take it at reltol = 1e-3, which converged, and
 paths' unit feedback lets the output move from the transient's value by the OTA's offset,
 so that check allows 20 mV.
 
+With the drawn S/H switch and stage, the hold-phase operating point of the S/H block run
+failed in sample 4 at slow even at reltol = 1e-3, so the model bench stopped there (run
+here on 59d37ec), and model_sndr failed in the CI run of that commit. The nodes left unconverged were those of the bias cell's start-up
+latch and ready path (kq, gd, gs, ok), which have a second, unpowered state, and source
+stepping walked into it. The S/H deck now gives those nodes nodesets at their released
+levels, and the small-signal operating points of the S/H and MDAC runs take ngspice's
+transient fallback (2 us at 1 ns) when Newton, gmin and source stepping all fail. In that
+sample it lands 17.5 mV from the transient's output (20 mV allowed), with 238.2 uV of hold
+noise against 238.0 to 239.2 uV in the other samples, and model_sndr read 48.127 to
+48.344 dB over the five samples (``signoff sim signoff/dunpac.toml model --corner slow
+--samples 5``, extracted cells).
+
 Sampled noise in the wake state
 -------------------------------
 .noise of the first MDAC in its sampling phase with the wake window open did not converge
