@@ -65,6 +65,9 @@ def union(spans, window):
 def pwl(spans, high=True):
     """PWL text of a line that is high (or, with high False, low) over each span."""
     on, off = ("{vdd}", "0") if high else ("0", "{vdd}")
+    for (start, end), (next_start, _) in zip(spans, spans[1:] + [(float("inf"), None)]):
+        if not start < end < next_start - EDGE:
+            raise ValueError(f"span ({start}, {end}) ns is empty or runs into the next one")
     start_level = on if spans[0][0] <= 0 else off
     points = [f"0 {start_level}"]
     for start, end in spans:
