@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working
-cases by hand. The circuits of the first cut then changed the plan in a few places
+concrete cases. The circuits of the first cut then changed the plan in a few places
 (listed under `Changes made by the first circuits`_), and a reviewer who had no part in
 them read the specification, the plan and the circuits, worked cases at the worst corner
 and ran short block simulations. Every finding is below with the test or run that now

@@ -332,9 +332,11 @@ Planted fault
 -------------
 
 ``tests/faults/sah_switch_length.patch`` draws both devices of the sample-and-hold input
-switch at l=3u in place of l=0.3u, and row model_sndr must then fail. We applied it by hand
-to a scratch copy of the project, ran ``make extracted`` there and the same five-sample
-run at slow:
+switch at l=3u in place of l=0.3u, and writes the same in their schematic, so LVS still
+passes and row model_sndr must fail. The S/H switch is drawn, so the fault rebuilds the
+layout and the extracted netlists (``make layout extracted``) before the row runs. It was
+applied to a scratch copy of commit 95ffb31, and the same five-sample run at slow was made
+there (``signoff sim signoff/dunpac.toml model --corner slow --samples 5``, extracted cells):
 
 .. list-table::
    :header-rows: 1
@@ -343,16 +345,16 @@ run at slow:
      - clean
      - with the fault
    * - SNDR of the model, 5 samples, dB
-     - 48.15 to 48.58
-     - 42.93 to 43.31
+     - 48.127 to 48.344
+     - 42.780 to 43.186
    * - tau at 0 V
-     - 504.5 ps
-     - 1764 ps
+     - 502.4 ps
+     - 1759.3 ps
    * - largest departure d of the held value
-     - 0.09 mV
-     - 2.16 mV
+     - 0.07 mV
+     - 2.20 mV
    * - g_sh
-     - 0.088 %
-     - 0.774 %
+     - 0.093 %
+     - 0.756 %
 
 Every sample then misses the 45 dB of the row.

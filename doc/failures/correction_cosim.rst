@@ -24,7 +24,7 @@ whole-converter decks and loads each D pin with 20 fF.
 
 Missing vvp file
 ----------------
-ngspice run by hand on a deck whose d_cosim names a vvp file that is not there prints
+ngspice run alone on a deck whose d_cosim names a vvp file that is not there prints
 "Unable to open input file" from Icarus and then hangs. The deck names the file as
 ``$ROOT/build/logic/correction.vvp``, which signoff replaces by a link in the run folder
 and refuses to run without, so a missing ``make logic`` fails the bench at once.

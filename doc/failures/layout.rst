@@ -145,7 +145,7 @@ The kit's sg13_lv_nmos and sg13_lv_pmos pass ng to PSP as nf and m as mult, and 
 model cards set the outer fringe capacitance to cfrw = 2e-16/ng (nmos) and 1e-16/ng
 (pmos). PSP applies cfrw to every one of its nf fingers, so an instance of ng fingers
 carries one finger's outer fringe, while ng one-finger instances carry ng of them. A
-single-device deck (run by hand, not kept) at ss, 85 C with two 2.5u/0.13u nmos fingers (the comparator's tail)
+single-device deck (run outside signoff, not kept) at ss, 85 C with two 2.5u/0.13u nmos fingers (the comparator's tail)
 gave 7.73 fF of gate capacitance as one instance with ng=2, and 8.73 fF both as two
 instances and as one instance with m=2, at Vgs = Vds = 1.08 V. At zero bias the figures
 are 5.35 and 6.34 fF, so the difference is the fixed fringe term.
@@ -258,7 +258,7 @@ Comparator decision at ss, 85 C, 1.08 V
 Held to Magic's fingers, the comparator decided in 0.794 ns at ss, 85 C, 1.08 V, against
 0.8 ns. That corner had no row, and it is now row comparator_decision_hot in
 signoff/dunpac.toml (the slow corner at 85 C, which is the ss_hot crossing). A probe deck
-(run by hand, not kept) on a copy of the extracted netlist at 125 mV +- 10 mV showed the pair drains at half
+(run outside signoff, not kept) on a copy of the extracted netlist at 125 mV +- 10 mV showed the pair drains at half
 supply 0.19 ns after the clock edge, the falling latch node at half supply after 0.39 to
 0.41 ns, and the output after 0.77 to 0.82 ns, so the SR latch took half of the time.
 One change at a time was made in the copy (wider devices by m):
