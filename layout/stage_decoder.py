@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import CONT, Mos, label, rect, substrate_tie, via, vwire, well_tie
+from parts import CONT, Mos, hwire, label, rect, substrate_tie, via, vwire, well_tie
 
 PITCH = 0.62  # track pitch; a gate contact's square M2 pad clears a riser end on the next track
 EDGE = 0.75  # active edge of a row to its nearest track
@@ -8,6 +8,7 @@ RAIL = 0.6
 RAIL_GAP = 0.7  # row's rail-side edge to its rail: strap plus the wide-line M1 space
 GAP = 0.9  # active to active between chains of a row, room for a gate contact
 SUPPLIES = ("vss", "vdd")
+VDD_RAIL = (13.94, 14.54)  # where the stage reaches the rail at the right end
 
 
 class Chain:
@@ -98,6 +99,14 @@ SPINE = 0.55  # column pitch of the ports and crossings
 SPINE_ORDER = ["pdb", "dl", "pd", "enp", "enz", "enn"]
 SPINE_WIDTH = 0.4 + SPINE * (len(SPINE_ORDER) - 1)
 
+# GLOBAL LINES OF THE REGISTER
+# The register's gates on the clock and power-down nets are contacted next to their own row
+# and reach M4 lines over that row by M3 jogs, so its channel holds only the local nets.
+LINE_PITCH = 0.5
+LOWER_LINES = ["pd", "dlb", "dl", "pdb"]  # from the bottom edge up, clear of the stage's port vias
+UPPER_LINES = ["pdb", "dl", "dlb", "pd", "enp", "enz", "enn"]  # from the pmos row up
+GLOBAL_GATES = ("pdb", "dl", "dlb", "pd")
+
 
 class Terminal:
     def __init__(self, net, x, kind, line=None, real=None):
@@ -109,9 +118,11 @@ class Terminal:
 class Channel:
     """Tracks between a lower and an upper row; one net a track unless their spans part."""
 
-    def __init__(self, bottom):
+    def __init__(self, bottom, split=SPLIT, fixed=None):
         self.bottom = bottom
         self.terminals = []
+        self.split = split
+        self.fixed = fixed or {}  # net: "low" or "high", the levels next to the rows
 
     def add(self, terminal):
         self.terminals.append(terminal)
@@ -137,6 +148,8 @@ class Channel:
                 pair = (kind_a, kind_b)
                 if pair in (("bottom", "bottom"), ("top", "top")) or "full" in pair:
                     raise ValueError(f"{a.net} at {a.x:.3f} against {b.net} at {b.x:.3f}")
+                if pair == ("track", "track") and a.net in self.fixed and self.fixed.get(b.net) == self.fixed[a.net]:
+                    raise ValueError(f"{a.net} at {a.x:.3f} against {b.net} at {b.x:.3f} next to the row")
                 if pair in (("bottom", "top"), ("bottom", "track"), ("track", "top")):
                     below[b.net].add(a.net)
                     self.reasons.setdefault((a.net, b.net), []).append(
@@ -145,11 +158,22 @@ class Channel:
         spans = {net: (min(map(where, ts)) - 0.45, max(map(where, ts)) + 0.45) for net, ts in nets.items()}
         self.track = {}
         level = 0
-        while len(self.track) < len(nets):
+        for net in nets:
+            if self.fixed.get(net) == "low":
+                if below[net]:
+                    raise ValueError(f"{net} next to the row is crossed by {below[net]}")
+                self.track[net] = 0
+                level = 1
+            elif self.fixed.get(net) == "high":
+                crossed = [other for other in nets if net in below[other]]
+                if crossed:
+                    raise ValueError(f"{net} next to the row is crossed by {crossed}")
+        high = [net for net in nets if self.fixed.get(net) == "high"]
+        while len(self.track) < len(nets) - len(high):
             used = []
             placed = False
             for net in sorted(nets, key=lambda name: spans[name][0]):
-                if net in self.track or not all(m in self.track and self.track[m] < level for m in below[net]):
+                if net in self.track or net in high or not all(m in self.track and self.track[m] < level for m in below[net]):
                     continue
                 x0, x1 = spans[net]
                 if any(x0 < u1 + 0.25 and u0 < x1 + 0.25 for u0, u1 in used):
@@ -162,9 +186,11 @@ class Channel:
                 detail = [r for (x, y), rs in self.reasons.items() if x in left and y in left for r in rs]
                 raise ValueError(f"track order has a cycle among {left}:\n" + "\n".join(detail))
             level += 1
-        self.count = level
+        for net in high:
+            self.track[net] = level
+        self.count = level + (1 if high else 0)
         self.spans = spans
-        self.top = self.y(level - 1) + EDGE
+        self.top = self.y(self.count - 1) + EDGE
 
     def y(self, level):
         return self.bottom + EDGE + level * PITCH
@@ -253,17 +279,19 @@ def stage_decoder(kit):
     }
     bottom_rail = (0.0, RAIL)
     rows["rn"].place(RAIL + RAIL_GAP + rows["rn"].height)
-    channel_r = Channel(rows["rn"].edge)
-    channel_r.add(Terminal("pdb", spine["pdb"], "bottom"))
-    for net in ("dl.low", "dl.high"):
-        channel_r.add(Terminal(net, spine["dl"], "full", real="dl"))
-    for net in CROSSING[1:]:
-        channel_r.add(Terminal(net, spine[net], "top"))
+    fixed = {global_net(net, side): level for net in GLOBAL_GATES for side, level in (("bottom", "low"), ("top", "high"))}
+    channel_r = Channel(rows["rn"].edge, split=(), fixed=fixed)
     channel_r.add(Terminal("vss", spine["vss"], "full"))
     collect(channel_r, rows["rn"], rows["rp"], counts)
     channel_r.assign()
     rows["rp"].place(channel_r.top)
-    vdd_rail = (rows["rp"].rail_edge + RAIL_GAP, rows["rp"].rail_edge + RAIL_GAP + RAIL)
+    # the pmos row sits low under its rail, whose place is fixed by the stage
+    vdd_rail = VDD_RAIL
+    assert rows["rp"].rail_edge + RAIL_GAP <= vdd_rail[0], rows["rp"].rail_edge
+    lines = {("bottom", net): 0.8 + LINE_PITCH * i for i, net in enumerate(LOWER_LINES)}
+    lines.update({("top", net): rows["rp"].edge + 0.4 + LINE_PITCH * i for i, net in enumerate(UPPER_LINES)})
+    channel_r.lines = lines
+    channel_r.line_x = {}
     rows["dp"].place(vdd_rail[1] + RAIL_GAP + rows["dp"].height)
     channel_d = Channel(rows["dp"].edge)
     for net in ("dl.low", "dl.high"):
@@ -291,29 +319,41 @@ def stage_decoder(kit):
     # TRACKS
     for channel in (channel_r, channel_d):
         for net, level in channel.track.items():
+            if net in channel.fixed:
+                continue
             x0, x1 = channel.spans[net]
             middle = (x0 + x1) / 2
             x0, x1 = min(x0 + 0.3, middle - 0.4), max(x1 - 0.3, middle + 0.4)
             rect(cell, "metal3", x0, channel.y(level) - 0.1, x1, channel.y(level) + 0.1)
 
     # SPINE
+    def reach(net, x, side):
+        via(cell, x, lines[(side, net)], "metal2", "metal4")
+        channel_r.line_x.setdefault((side, net), []).append(x)
+
     x = spine["pdb"]
-    end = channel_r.y(channel_r.track["pdb"])
-    vwire(cell, "metal2", x, bottom, end + 0.145)
-    via(cell, x, end, "metal2", "metal3")
+    vwire(cell, "metal2", x, bottom, lines[("top", "pdb")] + 0.145)
+    reach("pdb", x, "bottom")
+    reach("pdb", x, "top")
     label(cell, "metal2", "pdb", x, bottom + 0.1)
     x = spine["dl"]
-    levels = [channel.y(channel.track[net]) for channel in (channel_r, channel_d) for net in ("dl.low", "dl.high")]
+    levels = [channel_d.y(channel_d.track[net]) for net in ("dl.low", "dl.high")]
     vwire(cell, "metal2", x, bottom, max(levels) + 0.145)
     for y in levels:
         via(cell, x, y, "metal2", "metal3")
+    reach("dl", x, "bottom")
+    reach("dl", x, "top")
     label(cell, "metal2", "dl", x, bottom + 0.1)
     for net in CROSSING[1:]:
         x = spine[net]
-        low, high = channel_r.y(channel_r.track[net]), channel_d.y(channel_d.track[net])
+        low, high = lines[("top", net)], channel_d.y(channel_d.track[net])
         vwire(cell, "metal2", x, low - 0.145, high + 0.145)
-        via(cell, x, low, "metal2", "metal3")
+        reach(net, x, "top")
         via(cell, x, high, "metal2", "metal3")
+
+    # GLOBAL LINES
+    for (side, net), xs in channel_r.line_x.items():
+        hwire(cell, "metal4", min(xs) - 0.145, max(xs) + 0.145, lines[(side, net)])
 
     # RAILS AND TIES
     # The two vss rails are joined on M2 at the right edge.
@@ -348,8 +388,12 @@ def ties(right, first):
         x += 6.0
 
 
-def track_net(net, side):
-    return net + (".low" if side == "bottom" else ".high") if net in SPLIT else net
+def track_net(net, side, split=SPLIT):
+    return net + (".low" if side == "bottom" else ".high") if net in split else net
+
+
+def global_net(net, side):
+    return net + (".n" if side == "bottom" else ".p")
 
 
 def collect(channel, lower, upper, counts):
@@ -368,18 +412,26 @@ def collect(channel, lower, upper, counts):
                     continue
                 if riser(chain, net, counts):
                     # a split net's output rises straight through to the other row
-                    kind = "full" if net in SPLIT else side
-                    channel.add(Terminal(track_net(net, side), sx, kind, real=net))
+                    kind = "full" if net in channel.split else side
+                    channel.add(Terminal(track_net(net, side, channel.split), sx, kind, real=net))
             chain.terminals = []
             for group in gate_groups(chain):
                 net = chain.gates[group[0]]
-                t = Terminal(track_net(net, side), chain.gate_x[group[0]], "point", line=chain.l, real=net)
+                name = global_net(net, side) if global_net(net, side) in channel.fixed else track_net(net, side, channel.split)
+                t = Terminal(name, chain.gate_x[group[0]], "point", line=chain.l, real=net)
                 t.side, t.group, t.contact = side, group, t.x
                 channel.add(t)
                 chain.terminals.append(t)
 
     # CONTACTS
     # each gate contact goes where it binds the track order least
+    lines = {"bottom": [], "top": []}
+    if channel.fixed:
+        for row, side in ((lower, "bottom"), (upper, "top")):
+            names = LOWER_LINES if side == "bottom" else UPPER_LINES
+            for chain in row.chains:
+                if chain:
+                    lines[side] += [sx for net, sx in zip(chain.strips, chain.strip_x) if net in names]
     taken = set()
     for t in channel.terminals:
         if t.kind != "point":
@@ -401,14 +453,16 @@ def collect(channel, lower, upper, counts):
             if (t.side, round(contact, 3)) in taken:
                 continue
             t.contact, t.x = contact, gx
-            score = cost(t, channel.terminals) + 0.1 * (contact != gx) + 0.2 * (abs(contact - gx) > 0.3)
+            score = cost(t, channel.terminals, channel.fixed) + 0.1 * (contact != gx) + 0.2 * (abs(contact - gx) > 0.3)
+            if t.net in channel.fixed and any(abs(contact - sx) < 0.5 for sx in lines[t.side]):
+                score += 100  # the jog would pass a line via of the row
             if best is None or score < best[0]:
                 best = (score, contact, gx)
         t.contact, t.x = best[1], best[2]
         taken.add((t.side, round(best[1], 3)))
 
 
-def cost(t, terminals):
+def cost(t, terminals, fixed={}):
     score = 0
     sides = {}
     for o in terminals:
@@ -420,6 +474,10 @@ def cost(t, terminals):
                 if layer_a != layer_b or max(a0, b0) - min(a1, b1) >= space - 1e-6:
                     continue
                 if "full" in (kind_a, kind_b) or kind_a == kind_b != "track":
+                    score += 100
+                elif t.net in fixed and kind_a == "track" and kind_b == t.side:
+                    score += 100
+                elif t.net in fixed and kind_a == kind_b == "track" and fixed.get(o.net) == fixed[t.net]:
                     score += 100
                 elif kind_a == "track" and kind_b != "track":
                     score += 1
@@ -487,20 +545,28 @@ def wire_strips(cell, row, channel, counts, rail, exits, bottom, top, placed):
             elif riser(chain, net, counts):
                 column = device.drain_via(cell, index)
                 x = device.centre(index)
-                name = track_net(net, "bottom" if row.lower else "top")
+                side = "bottom" if row.lower else "top"
+                name = track_net(net, side, channel.split)
                 if name in channel.track:
                     track = channel.y(channel.track[name])
                     start = column[3] if row.lower else column[1]
                     end = track + sign * 0.145
-                    if net in SPLIT:
+                    if net in channel.split:
                         end = channel.top if row.lower else channel.bottom
                     vwire(cell, "metal2", x, start - sign * 0.1, end)
-                    near = [v for v, kind in placed.get(round(track, 3), []) if abs(v - x) < 0.45]
+                    near = [v for v, kind in placed.get((round(track, 3), name), []) if abs(v - x) < 0.45]
                     if near:
                         rect(cell, "metal2", min(x, near[0]) - 0.145, track - 0.145, max(x, near[0]) + 0.145, track + 0.145)
                     else:
                         via(cell, x, track, "metal2", "metal3")
-                        placed.setdefault(round(track, 3), []).append((x, "strip"))
+                        placed.setdefault((round(track, 3), name), []).append((x, "strip"))
+                line = getattr(channel, "lines", {}).get((side, net))
+                if line is not None:
+                    # a driver of a global net also reaches its line over the row
+                    start = column[1] if row.lower else column[3]
+                    vwire(cell, "metal2", x, line, start + sign * 0.1, 0.29 if abs(start - line) < 0.8 else None)
+                    via(cell, x, line, "metal2", "metal4")
+                    channel.line_x.setdefault((side, net), []).append(x)
                 if net in exits and row.lower and net not in row.exited:
                     row.exited.add(net)
                     vwire(cell, "metal2", x, bottom, column[1] + 0.1)
@@ -527,12 +593,13 @@ def wire_gates(cell, row, channel, placed):
         edge = device.top if row.lower else device.y
         for t in chain.terminals:
             y = channel.y(channel.track[t.net])
+            key = (round(y, 3), t.net)
             # a contact close to a via of its own net shares or bridges to it
-            near = [(x, kind) for x, kind in placed.get(round(y, 3), []) if abs(x - t.contact) < 0.545]
+            near = [(x, kind) for x, kind in placed.get(key, []) if abs(x - t.contact) < 0.545]
             if near and (near[0][1] == "gate" and abs(near[0][0] - t.contact) < 0.41):
                 t.contact = near[0][0]
             elif not near or abs(near[0][0] - t.contact) >= 0.41:
-                placed.setdefault(round(y, 3), []).append((t.contact, "gate"))
+                placed.setdefault(key, []).append((t.contact, "gate"))
             xs = [(device.gates[i][0] + device.gates[i][1]) / 2 for i in t.group]
             half = chain.l / 2
             if len(t.group) > 1:
@@ -540,7 +607,7 @@ def wire_gates(cell, row, channel, placed):
             rect(cell, "gatpoly", t.x - half, edge + sign * 0.1, t.x + half, y - sign * 0.15)
             low, high = min(t.x, t.contact), max(t.x, t.contact)
             # poly pads of one net on one track either merge or keep their space
-            for x, kind in placed.get(round(y, 3), []):
+            for x, kind in placed.get(key, []):
                 if kind == "gate" and low - 0.5 < x < high + 0.5:
                     low, high = min(low, x), max(high, x)
             rect(cell, "gatpoly", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
@@ -557,3 +624,9 @@ def wire_gates(cell, row, channel, placed):
                     continue
             rect(cell, "via2", t.contact - 0.095, y - 0.095, t.contact + 0.095, y + 0.095)
             rect(cell, "metal3", t.contact - 0.145, y - 0.145, t.contact + 0.145, y + 0.145)
+            if t.net in channel.fixed:
+                # jog over the own row to the net's line
+                line = channel.lines[(t.side, t.real)]
+                vwire(cell, "metal3", t.contact, min(y, line), max(y, line), 0.29 if abs(y - line) < 0.7 else None)
+                via(cell, t.contact, line, "metal3", "metal4")
+                channel.line_x.setdefault((t.side, t.real), []).append(t.contact)
