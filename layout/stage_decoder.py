@@ -94,18 +94,20 @@ def header():
 DRIVERS = [MIDDLE] + select("p", "enp") + select("z", "enz") + select("n", "enn") + [(header(), None), (header(), None)]
 
 SPLIT = ("dl", "dlb")  # nets with gates in both rows of a channel get a track for each row
-CROSSING = ["dl", "pd", "enp", "enz", "enn"]
+ENABLES = ("enp", "enz", "enn")
 SPINE = 0.55  # column pitch of the ports and crossings
 SPINE_ORDER = ["pdb", "dl", "pd", "enp", "enz", "enn"]
 SPINE_WIDTH = 0.4 + SPINE * (len(SPINE_ORDER) - 1)
 
 # GLOBAL LINES OF THE REGISTER
 # The register's gates on the clock and power-down nets are contacted next to their own row
-# and reach M4 lines over that row by M3 jogs, so its channel holds only the local nets.
+# and reach M5 lines over that row by M3 jogs, so its channel holds only the local nets.
 LINE_PITCH = 0.5
 LOWER_LINES = ["pd", "dlb", "dl", "pdb"]  # from the bottom edge up, clear of the stage's port vias
 UPPER_LINES = ["pdb", "dl", "dlb", "pd", "enp", "enz", "enn"]  # from the pmos row up
 GLOBAL_GATES = ("pdb", "dl", "dlb", "pd")
+KEEP_OUT = 23.38  # the stage's pdb drop crosses the cell on M4 here
+DRIVER_LEVELS = 9  # keeps the selects and the top rail where the stage reaches them
 
 
 class Terminal:
@@ -118,8 +120,9 @@ class Terminal:
 class Channel:
     """Tracks between a lower and an upper row; one net a track unless their spans part."""
 
-    def __init__(self, bottom, split=SPLIT, fixed=None):
+    def __init__(self, bottom, split=SPLIT, fixed=None, levels=0):
         self.bottom = bottom
+        self.levels = levels  # at least this many tracks
         self.terminals = []
         self.split = split
         self.fixed = fixed or {}  # net: "low" or "high", the levels next to the rows
@@ -188,7 +191,7 @@ class Channel:
             level += 1
         for net in high:
             self.track[net] = level
-        self.count = level + (1 if high else 0)
+        self.count = max(level + (1 if high else 0), self.levels)
         self.spans = spans
         self.top = self.y(self.count - 1) + EDGE
 
@@ -198,6 +201,8 @@ class Channel:
 
 def occupancy(t):
     """Shapes a terminal puts in the channel: (layer, x0, x1, extent)."""
+    if t.kind == "drop":
+        return []  # a via stack from above, on the track alone
     if t.kind == "point":
         shapes = [("metal2", t.contact - 0.19, t.contact + 0.19, "track")]
         low, high = min(t.x, t.contact), max(t.x, t.contact)
@@ -281,6 +286,20 @@ def stage_decoder(kit):
     rows["rn"].place(RAIL + RAIL_GAP + rows["rn"].height)
     fixed = {global_net(net, side): level for net in GLOBAL_GATES for side, level in (("bottom", "low"), ("top", "high"))}
     channel_r = Channel(rows["rn"].edge, split=(), fixed=fixed)
+
+    # the enables drop on M4 from their lines over the register to the drivers' tracks, clear
+    # of the line vias of the register's pmos row
+    stacks = [x for net in UPPER_LINES for x in probe(rows["rp"], net)[0]]
+    drops = {}
+    for net in ENABLES:
+        gates = probe(rows["dp"], net)[1] + probe(rows["dn"], net)[1]
+        start = min(max(probe(rows["rp"], net)[0][0], min(gates)), max(gates))
+        for step in range(40):
+            x = start + 0.1 * ((step + 1) // 2) * (-1) ** step
+            if all(abs(x - other) > 0.5 or abs(x - other) < 0.01 for other in stacks) and abs(x - KEEP_OUT) > 0.5:
+                break
+        drops[net] = x
+    channel_r.keep = {"bottom": [KEEP_OUT], "top": [KEEP_OUT] + list(drops.values())}
     channel_r.add(Terminal("vss", spine["vss"], "full"))
     collect(channel_r, rows["rn"], rows["rp"], counts)
     channel_r.assign()
@@ -293,13 +312,14 @@ def stage_decoder(kit):
     channel_r.lines = lines
     channel_r.line_x = {}
     rows["dp"].place(vdd_rail[1] + RAIL_GAP + rows["dp"].height)
-    channel_d = Channel(rows["dp"].edge)
+    channel_d = Channel(rows["dp"].edge, levels=DRIVER_LEVELS)
     for net in ("dl.low", "dl.high"):
         channel_d.add(Terminal(net, spine["dl"], "bottom", real="dl"))
-    for net in CROSSING[1:]:
-        channel_d.add(Terminal(net, spine[net], "bottom"))
+    channel_d.add(Terminal("pd", spine["pd"], "bottom"))
     channel_d.add(Terminal("vss", spine["vss"], "full"))
     collect(channel_d, rows["dp"], rows["dn"], counts)
+    for net, x in drops.items():
+        channel_d.add(Terminal(net, x, "drop"))
     channel_d.assign()
     rows["dn"].place(channel_d.top)
     top_rail = (rows["dn"].rail_edge + RAIL_GAP, rows["dn"].rail_edge + RAIL_GAP + RAIL)
@@ -328,7 +348,7 @@ def stage_decoder(kit):
 
     # SPINE
     def reach(net, x, side):
-        via(cell, x, lines[(side, net)], "metal2", "metal4")
+        via(cell, x, lines[(side, net)], "metal2", "metal5")
         channel_r.line_x.setdefault((side, net), []).append(x)
 
     x = spine["pdb"]
@@ -344,16 +364,22 @@ def stage_decoder(kit):
     reach("dl", x, "bottom")
     reach("dl", x, "top")
     label(cell, "metal2", "dl", x, bottom + 0.1)
-    for net in CROSSING[1:]:
-        x = spine[net]
+    x = spine["pd"]
+    low, high = lines[("top", "pd")], channel_d.y(channel_d.track["pd"])
+    vwire(cell, "metal2", x, low - 0.145, high + 0.145)
+    reach("pd", x, "top")
+    via(cell, x, high, "metal2", "metal3")
+    for net, x in drops.items():
         low, high = lines[("top", net)], channel_d.y(channel_d.track[net])
-        vwire(cell, "metal2", x, low - 0.145, high + 0.145)
-        reach(net, x, "top")
-        via(cell, x, high, "metal2", "metal3")
+        via(cell, x, low, "metal4", "metal5")
+        vwire(cell, "metal4", x, low - 0.145, high + 0.145)
+        via(cell, x, high, "metal3", "metal4")
+        channel_r.line_x.setdefault(("top", net), []).append(x)
 
     # GLOBAL LINES
     for (side, net), xs in channel_r.line_x.items():
-        hwire(cell, "metal4", min(xs) - 0.145, max(xs) + 0.145, lines[(side, net)])
+        middle = (min(xs) + max(xs)) / 2
+        hwire(cell, "metal5", min(min(xs) - 0.145, middle - 0.4), max(max(xs) + 0.145, middle + 0.4), lines[(side, net)])
 
     # RAILS AND TIES
     # The two vss rails are joined on M2 at the right edge.
@@ -379,6 +405,17 @@ def stage_decoder(kit):
     label(cell, "metal1", "vss", right / 2, sum(top_rail) / 2)
     label(cell, "metal1", "vdd", right / 2, sum(vdd_rail) / 2)
     return cell
+
+
+def probe(row, net):
+    """x of the strips and of the gates of one net in a row."""
+    strips, gates = [], []
+    for chain, x in zip(row.chains, row.x):
+        if chain:
+            device = Mos(gdstk.Cell("probe"), row.kit, chain.kind, chain.w, chain.l, len(chain.gates), x, 0)
+            strips += [device.centre(i) for i, strip in enumerate(chain.strips) if strip == net]
+            gates += [sum(device.gates[i]) / 2 for i, gate in enumerate(chain.gates) if gate == net]
+    return strips, gates
 
 
 def ties(right, first):
@@ -454,7 +491,7 @@ def collect(channel, lower, upper, counts):
                 continue
             t.contact, t.x = contact, gx
             score = cost(t, channel.terminals, channel.fixed) + 0.1 * (contact != gx) + 0.2 * (abs(contact - gx) > 0.3)
-            if t.net in channel.fixed and any(abs(contact - sx) < 0.5 for sx in lines[t.side]):
+            if t.net in channel.fixed and any(abs(contact - sx) < 0.5 for sx in lines[t.side] + channel.keep[t.side]):
                 score += 100  # the jog would pass a line via of the row
             if best is None or score < best[0]:
                 best = (score, contact, gx)
@@ -565,7 +602,8 @@ def wire_strips(cell, row, channel, counts, rail, exits, bottom, top, placed):
                     # a driver of a global net also reaches its line over the row
                     start = column[1] if row.lower else column[3]
                     vwire(cell, "metal2", x, line, start + sign * 0.1, 0.29 if abs(start - line) < 0.8 else None)
-                    via(cell, x, line, "metal2", "metal4")
+                    assert abs(x - KEEP_OUT) > 0.5, net
+                    via(cell, x, line, "metal2", "metal5")
                     channel.line_x.setdefault((side, net), []).append(x)
                 if net in exits and row.lower and net not in row.exited:
                     row.exited.add(net)
@@ -628,5 +666,5 @@ def wire_gates(cell, row, channel, placed):
                 # jog over the own row to the net's line
                 line = channel.lines[(t.side, t.real)]
                 vwire(cell, "metal3", t.contact, min(y, line), max(y, line), 0.29 if abs(y - line) < 0.7 else None)
-                via(cell, t.contact, line, "metal3", "metal4")
+                via(cell, t.contact, line, "metal3", "metal5")
                 channel.line_x.setdefault((t.side, t.real), []).append(t.contact)
