@@ -4,6 +4,7 @@ from parts import CONT, Mos, hwire, label, rect, substrate_tie, via, vwire, well
 
 PITCH = 0.62  # track pitch; a gate contact's square M2 pad clears a riser end on the next track
 EDGE = 0.75  # active edge of a row to its nearest track
+REGISTER_EDGE = 0.55  # the register's nearest tracks hold only contacts
 RAIL = 0.6
 RAIL_GAP = 0.7  # row's rail-side edge to its rail: strap plus the wide-line M1 space
 GAP = 0.9  # active to active between chains of a row, room for a gate contact
@@ -120,8 +121,8 @@ class Terminal:
 class Channel:
     """Tracks between a lower and an upper row; one net a track unless their spans part."""
 
-    def __init__(self, bottom, split=SPLIT, fixed=None, levels=0):
-        self.bottom = bottom
+    def __init__(self, bottom, split=SPLIT, fixed=None, levels=0, edge=EDGE):
+        self.bottom, self.edge = bottom, edge
         self.levels = levels  # at least this many tracks
         self.terminals = []
         self.split = split
@@ -193,10 +194,10 @@ class Channel:
             self.track[net] = level
         self.count = max(level + (1 if high else 0), self.levels)
         self.spans = spans
-        self.top = self.y(self.count - 1) + EDGE
+        self.top = self.y(self.count - 1) + self.edge
 
     def y(self, level):
-        return self.bottom + EDGE + level * PITCH
+        return self.bottom + self.edge + level * PITCH
 
 
 def occupancy(t):
@@ -285,7 +286,7 @@ def stage_decoder(kit):
     bottom_rail = (0.0, RAIL)
     rows["rn"].place(RAIL + RAIL_GAP + rows["rn"].height)
     fixed = {global_net(net, side): level for net in GLOBAL_GATES for side, level in (("bottom", "low"), ("top", "high"))}
-    channel_r = Channel(rows["rn"].edge, split=(), fixed=fixed)
+    channel_r = Channel(rows["rn"].edge, split=(), fixed=fixed, edge=REGISTER_EDGE)
 
     # the enables drop on M4 from their lines over the register to the drivers' tracks, clear
     # of the line vias of the register's pmos row
@@ -308,7 +309,9 @@ def stage_decoder(kit):
     vdd_rail = VDD_RAIL
     assert rows["rp"].rail_edge + RAIL_GAP <= vdd_rail[0], rows["rp"].rail_edge
     lines = {("bottom", net): 0.8 + LINE_PITCH * i for i, net in enumerate(LOWER_LINES)}
-    lines.update({("top", net): rows["rp"].edge + 0.4 + LINE_PITCH * i for i, net in enumerate(UPPER_LINES)})
+    # the enables, which carry the decision, lie twice as far apart
+    lines.update({("top", net): rows["rp"].edge + 0.4 + LINE_PITCH * (i if net not in ENABLES else 2 * i - 3)
+                  for i, net in enumerate(UPPER_LINES)})
     channel_r.lines = lines
     channel_r.line_x = {}
     rows["dp"].place(vdd_rail[1] + RAIL_GAP + rows["dp"].height)
