@@ -52,12 +52,12 @@ REGISTER = [
     (n(0.5, ["heldp", "above"], ["dlb"]), p(0.5, ["heldp", "above"], ["dl"])),
     # enables settle before dl rises; the pmos at l=0.2u leak little at ff, 85 C
     (n(0.5, ["vss", "enp"], ["masterpb"]), p(2.0, ["vdd", "enp"], ["masterpb"], l=0.2)),
-    # enz straight from the held nodes, small because they load the comparator
-    (n(2.1, ["enz", "vss", "enz", "vss"], ["pd", "heldn", "heldp"]),
-     p(1.5, ["vdd", "enzstack1", "enzstack2", "enz"], ["pd", "heldn", "heldp"], l=0.3)),
     # master N, cleared while P is set
     (n(2.1, ["vss", "masterstackn2", "masterstackn1", "masternb"], ["pdb", "masterpb", "heldn"]),
      p(1.5, ["masternb", "vdd", "masternb", "vdd"], ["pdb", "masterpb", "heldn"])),
+    # enz straight from the held nodes, small because they load the comparator
+    (n(2.1, ["vss", "enz", "vss", "enz"], ["heldp", "heldn", "pd"]),
+     p(1.5, ["enz", "enzstack2", "enzstack1", "vdd"], ["heldp", "heldn", "pd"], l=0.3)),
     (n(0.5, ["vss", "enn"], ["masternb"]), p(2.0, ["vdd", "enn"], ["masternb"], l=0.2)),
     (n(0.6, ["vss", "keepnn", "heldn"], ["masternb", "dl"]),
      p(0.6, ["vdd", "keepnp", "heldn"], ["masternb", "dlb"])),
