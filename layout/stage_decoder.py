@@ -54,7 +54,7 @@ REGISTER = [
     (n(0.5, ["vss", "enp"], ["masterpb"]), p(2.0, ["vdd", "enp"], ["masterpb"], l=0.2)),
     # master N, cleared while P is set
     (n(2.1, ["vss", "masterstackn2", "masterstackn1", "masternb"], ["pdb", "masterpb", "heldn"]),
-     p(1.5, ["masternb", "vdd", "masternb", "vdd"], ["pdb", "masterpb", "heldn"])),
+     p(1.5, ["vdd", "masternb", "vdd", "masternb"], ["pdb", "masterpb", "heldn"])),
     # enz straight from the held nodes, small because they load the comparator
     (n(2.1, ["vss", "enz", "vss", "enz"], ["heldp", "heldn", "pd"]),
      p(1.5, ["enz", "enzstack2", "enzstack1", "vdd"], ["heldp", "heldn", "pd"], l=0.3)),
