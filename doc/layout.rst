@@ -94,39 +94,50 @@ stage_decoder
 ~~~~~~~~~~~~~
 The decoder is drawn from single PCells and chains of fingers, one chain for each series
 stack or parallel group of the schematic, with the schematic's sizes. It has two pairs of
-rows. The lower pair holds the register, nmos above the bottom vss rail and pmos below
-the vdd rail. The upper pair holds the select drivers and the sleep header, pmos above
+rows. The lower pair holds the register, nmos above the bottom vss rail and pmos just
+above them. The upper pair holds the select drivers and the sleep header, pmos above
 the vdd rail and nmos below the top vss rail. Between the rows of each pair runs a
-channel of horizontal M3 tracks at a pitch of 0.62 um.
+channel of horizontal M3 tracks.
 
 * Every strip that leaves its chain rises on M2 to its net's track, and every gate is
   contacted in the channel at its net's track, on its own x, over a free strip beside it
   or just past the chain's end. The script picks the place that constrains the track
   order least and then assigns the tracks bottom up (a left-edge pass with the vertical
   constraints of the risers and poly lines), one net a track unless two nets' spans part.
-* dl and dlb have gates in both rows of a channel, so each has one track for the lower
-  row and one for the upper row, joined at its driving column.
+* The register's channel carries only its local nets. Its gates on dl, dlb, pd and pdb
+  are contacted on the track next to their own row, clear of the risers, and reach M5
+  lines over that row by M3 jogs (pd, dlb, dl and pdb over the nmos row, those four and
+  enp, enz and enn over the pmos row). The drivers of pd, dlb and the enables also reach
+  their lines on M2 from the strip. This leaves six tracks, the outer two 0.55 um from
+  the rows, so the pmos row sits just above them and its vdd strips run up to the rail.
+* In the drivers' channel, dl and dlb have gates in both rows, so each has one track for
+  the lower row and one for the upper row, joined at its driving column. The channel
+  keeps nine tracks, so the selects and the top rail stay where the stage reaches them.
 * Strips of one net at the touching ends of two neighbouring chains are joined by an M1
   jumper beyond their rail-side ends, so only one of them rises. Stack nodes inside a
   chain are joined by an M1 strap on the rail side where no supply strip lies between,
   and otherwise take a track of their own.
-* The ports and the nets that cross from the register to the drivers (pdb, dl, pd, enp,
-  enz, enn) run on M2 columns at the left edge, where neither pair has devices. The two
-  vss rails are joined by an M2 column at the right edge.
-* The register is ordered slave P, master P, the enables and enz, master N, slave N, so
-  the held and master nodes stay within a few chains. The nand2 nmos of each select has
+* The ports pdb and dl and the net pd run on M2 columns at the left edge, where neither
+  pair has devices, and meet their lines there. Each enable drops on M4 from its line
+  onto its drivers' track, at the end of the drivers nearest its inverter. The two vss
+  rails are joined by an M2 column at the right edge.
+* The stage drops pdb on M4 across the cell at x = 23.38 um, so no M4 of the cell comes
+  within 0.5 um of it.
+* The register is ordered slave P, master P, enp, master N, enz, enn, slave N, so the
+  held and master nodes stay within a few chains. The nand2 nmos of each select has
   the output at both ends and dl on the outer gates, so that the dl contacts can sit
   past the chain.
 
-The cell is 48.4 um by 29.7 um, over the 40 um aimed at, and uses no metal above Metal3.
+The cell is 48.4 um by 29.7 um, over the 40 um aimed at, and uses metal up to Metal5.
 Its ports are on M2 at the cell's edges: above, below, dl, pdb, bpos and bneg on the
 bottom edge, the six selects on the top edge, and vdd and vss on the 0.6 um M1 rails.
 
-Its wiring is too heavy for the register's small gates. The extraction gives 6.6 fF on
-heldp, 6.1 fF on heldn, 8.7 fF on masterpb and 8.0 fF on masternb, against a few fF of
-gate load each in the schematic, and at the slow corner the selects come 0.47 to 0.50 ns
-after dl (limit 0.3 ns) and the comparator decides in 0.802 ns (limit 0.8 ns). The
-attempts are in the failure notes ("Stage decoder wiring slows the selects").
+The extraction of commit 24cbfdd (``signoff extract signoff/stage_decoder.toml
+stage_decoder``) gives 4.1 fF on heldp, 4.2 fF on heldn, 5.2 fF on masterpb and 6.0 fF on
+masternb, from 6.6, 5.9, 8.7 and 7.8 fF with the 13-track channel. At the slow corner the
+selects come 0.2967 ns after dl (limit 0.3 ns), the N select being the slower, and the
+comparator decides in 0.788 ns at ss, 85 C, 1.08 V (limit 0.8 ns). The attempts are in
+the failure notes ("Stage decoder wiring slows the selects").
 
 comparator
 ~~~~~~~~~~
@@ -213,9 +224,10 @@ Results
 -------
 DRC (the kit's KLayout deck, density and antenna rules not run) and LVS (Magic and
 netgen) from ``signoff run signoff/{cell}.toml`` of 2026-12-23 on this machine, each
-SIGNOFF PASS. The rows of tgate_sh and stage_decoder are from the same command of
-2026-12-24 on branch decoder: tgate_sh passed, and stage_decoder passed DRC, LVS and
-extraction but missed its row. Its bench loads each select with two drawn tgates, so
+SIGNOFF PASS. The row of tgate_sh is from the same command of 2026-12-24 on branch
+decoder, where it passed. The row of stage_decoder is from the same command on commit
+24cbfdd of branch decoder4, where DRC, LVS, extraction and the row passed, and the run
+failed only because signoff/pending still lists the row. Its bench loads each select with two drawn tgates, so
 ``signoff/stage_decoder.toml`` checks the tgate as well. Wiring is the total capacitance
 that the extraction adds. Row figures are from the extracted layout.
 
@@ -260,13 +272,13 @@ that the extraction adds. Row figures are from the extracted layout.
      -
    * - stage_decoder
      - 1438.2
-     - 210.4
+     - 199.1
      - clean
      - 87 devices, 14 ports
      - dl to select and complement at half swing, at most 0.3 ns (stage_decoder)
-     - 0.165 ns
-     - 0.497 ns (missed)
-     - 0.118 ns
+     - 0.160 ns
+     - 0.2967 ns
+     - 0.117 ns
    * - mdac_caps
      - 3955.7
      - 134.2

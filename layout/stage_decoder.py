@@ -97,6 +97,8 @@ DRIVERS = [MIDDLE] + select("p", "enp") + select("z", "enz") + select("n", "enn"
 SPLIT = ("dl", "dlb")  # nets with gates in both rows of a channel get a track for each row
 ENABLES = ("enp", "enz", "enn")
 SPINE = 0.55  # column pitch of the ports and crossings
+# The enables no longer use their columns, which still set where the chains, and so the
+# ports, begin.
 SPINE_ORDER = ["pdb", "dl", "pd", "enp", "enz", "enn"]
 SPINE_WIDTH = 0.4 + SPINE * (len(SPINE_ORDER) - 1)
 

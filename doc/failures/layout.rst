@@ -315,15 +315,22 @@ transistors, as in the schematic.
 
 Stage decoder wiring slows the selects
 --------------------------------------
-The drawn decoder passes DRC and LVS (87 devices, 14 ports), but at the slow corner its
-selects come later than the 0.3 ns of row decoder_select, and its held nodes load the
-comparator enough that comparator_decision misses 0.8 ns. Removing groups of extracted
-capacitors in copies of the slow run of ``signoff run signoff/stage_decoder.toml`` showed
-the cause. Without any wire capacitor the selects came after 0.211 ns, without those on
-masterpb and masternb after 0.257 ns (first placement) and 0.293 ns (third), and without
-those on heldp and heldn after 0.332 ns and 0.396 ns. The master nand gates are 0.5 um
-wide and the held nodes are driven by the comparator through a 0.5 um transmission gate,
-so a few fF of wiring is already more than their gate load.
+The drawn decoder's selects came later than the 0.3 ns of row decoder_select at the slow
+corner, and its held nodes loaded the comparator enough that comparator_decision_hot
+missed 0.8 ns. Removing groups of extracted capacitors in copies of the slow run of
+``signoff run signoff/stage_decoder.toml`` showed the cause. Without any wire capacitor
+the selects came after 0.211 ns, without those on masterpb and masternb after 0.257 ns
+(first placement) and 0.293 ns (third), and without those on heldp and heldn after
+0.332 ns and 0.396 ns. The master nand gates are 0.5 um wide and the held nodes are
+driven by the comparator through a 0.5 um transmission gate, so a few fF of wiring is
+already more than their gate load.
+
+The row is met by the fourth attempt, which takes the clock, power-down and enable nets
+out of the register's channel. The register's gates on dl, dlb, pd and pdb are contacted
+on the track next to their own row and reach M5 lines over that row, the channel keeps
+only the local nets (six tracks instead of 13), the pmos row moves down to it, and the
+enables drop on M4 from the register straight onto their drivers' tracks. The selects
+now come 0.2967 ns after dl at slow, and the comparator decides in 0.788 ns at ss, 85 C.
 
 * First placement, one row pair for the register in schematic order and 0.72 um tracks:
   heldp 9.2 fF, masterpb 11.7 fF, selects after 0.584 ns at slow with a 514 mV glitch
@@ -338,9 +345,34 @@ so a few fF of wiring is already more than their gate load.
 * Both master nands at twice their width, tried on a copy of the extracted netlist of the
   second placement only (not drawn): selects after 0.324 ns with a 15 mV glitch. This
   adds gate load to the held nodes, which the comparator already cannot afford.
+* Global nets out of the register's channel (branch decoder4). The gates on dl, dlb, pd
+  and pdb get their contact on the track next to their row, placed clear of the risers,
+  and an M3 jog over the row to an M5 line (four over the nmos row, seven over the pmos
+  row). The drivers of pd, dlb and the enables reach their lines on M2 from the strip.
+  The channel holds the local nets on four tracks between the two contact tracks, 0.55 um
+  from the rows, and the pmos row sits right above it, its vdd strips running up to the
+  rail, which stays where the stage reaches it. In steps, all at slow on Magic's netlist
+  from ``signoff sim signoff/stage_decoder.toml stage_decoder --corner slow``: lines
+  alone, 0.421 ns (69 mV glitch); enables dropped on M4 from the register to their
+  drivers instead of by the spine, 0.321 ns; the tracks 0.55 um from the rows and the
+  enable lines 1 um apart, 0.3075 ns; master N put before enz, enz mirrored and master N's
+  pmos drains turned toward masternb's other gates, 0.2967 ns. The extraction of commit
+  24cbfdd (``signoff extract signoff/stage_decoder.toml stage_decoder``, every extracted
+  capacitor on the net) gives heldp 4.09 fF, heldn 4.17 fF, masterpb 5.21 fF and masternb
+  5.99 fF, against 6.58, 5.93, 8.71 and 7.76 fF on commit 59d37ec, and enp, enz and enn
+  7.5, 7.1 and 6.5 fF against 14.8, 17.6 and 18.3 fF. ``signoff run
+  signoff/stage_decoder.toml`` on 24cbfdd passes DRC, LVS and extraction, with the selects
+  after 0.160, 0.2967 and 0.117 ns at tt, slow and fast and an 11 mV glitch at slow. The
+  merged netlist gives 0.2976 ns and 11.6 mV (``signoff sim signoff/dunpac.toml
+  stage_decoder --corner slow``), and ``signoff sim signoff/dunpac.toml comparator_speed
+  --corner slow`` gives comparator_decision 0.782 ns and comparator_decision_hot
+  0.788 ns. The margin is small: the N select (nand3 master) is now the slower one.
 
-The register channel holds 13 tracks, most of them for nets that span the row (dl and dlb
-twice, pd, pdb, enp, enz, enn), so every connection between an nmos and a pmos of the
-register crosses about 9.6 um. A register drawn as compact gates with the nmos and pmos
-of each gate a few um apart, and the global nets kept out of that region, should bring
-the held and master nodes near the schematic's load; that has not been tried.
+Decoder's global lines shorted to the stage's pdb drop
+------------------------------------------------------
+The first drawing of the decoder's global lines put them on M4. The decoder alone passed
+DRC and LVS, but ``signoff run signoff/stage.toml --only drc,lvs`` found dl and pdb
+shorted, because the stage drops pdb on M4 straight across the decoder (decoder x
+23.38 um) from the track above it to the channel below. The lines moved to M5, the
+enable drops and every via stack that has an M4 pad keep 0.5 um from that x, and the
+stage passes DRC and LVS again.
