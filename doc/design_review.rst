@@ -503,9 +503,11 @@ this machine at the commit named; the whole of CI has not been run since (signof
      - ``make merge-check`` (comparator_speed at ss, 85 C, 1.08 V, ota_ac at ff_low,
        tgate_ron at slow), commit 69ff5b2; row comparator_decision_hot
      - Every figure within 0.3 % (0.75252 against 0.75253 ns). With the SR latch's pmos at
-       vdd at L = 0.13 um the decision took 0.7525 ns with the schematic decoder, but
-       0.808 ns with the drawn decoder's register wiring on the comparator's output
-       (missed, in signoff/pending).
+       vdd at L = 0.13 um the decision took 0.7525 ns with the schematic decoder, and
+       0.808 ns with the first drawn decoder's register wiring on the comparator's
+       output. With the register redrawn compactly (held nodes 4.1 and 4.2 fF of
+       wiring, commit 24cbfdd) it takes 0.7882 ns (``signoff sim
+       benches/crossings.toml comparator_speed --corner ss_hot``, merged netlist), met.
    * - E4
      - Resistor bodies came out of the extraction as floating nets, 97.1 fF of the OTA's
        444 fF of wiring.
