@@ -220,6 +220,23 @@ below the rows, the comparators' rails and, over the comparators on M5, the deco
 Ports are labelled at the left ends of the tracks, the OTA's own at its bundle, and the
 outputs at the lanes beside the array.
 
+``signoff/stage.toml`` holds the stage to DRC, LVS and one row of its own,
+stage_step_settling: the residue 16 ns into the amplify phase after a full-scale step,
+at most 0.2 % from its final value at slow. Its bench, ``stage_alone``, drives the
+extracted stage, loaded by a second extracted stage, from ideal clock lines with the
+plan's mid-range timing (``tools/stage_alone_lines.py``), ideal references and
+thresholds, and the bias cell's two output diodes fed at the currents that the bias
+cell gives at each corner. It read 0.0458 % at slow with 0 DAC mismatches (``signoff sim
+signoff/stage.toml stage_alone --corner slow``, commit 95ffb31, extracted stage with the
+earlier decoder). Inside the macro, stage_settle holds the same stage to its real clocks
+and bias.
+
+.. image:: layout_stage.png
+   :alt: the drawn first stage, OTA at the bottom, comparators and decoder at the top
+
+.. image:: layout_stage_decoder.png
+   :alt: the drawn stage decoder, register on the left and select drivers on the right
+
 Results
 -------
 DRC (the kit's KLayout deck, density and antenna rules not run) and LVS (Magic and
