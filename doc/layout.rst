@@ -235,7 +235,7 @@ and bias.
    :alt: the drawn first stage, OTA at the bottom, comparators and decoder at the top
 
 .. image:: layout_stage_decoder.png
-   :alt: the drawn stage decoder, register on the left and select drivers on the right
+   :alt: the drawn stage decoder, register rows along the bottom and select drivers along the top
 
 Results
 -------
