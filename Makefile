@@ -99,9 +99,15 @@ datasheet-plots:
 pictures: layout
 	$(PYTHON) layout/pictures.py --gds build/gds --out doc $(DRAWN)
 
-# every configuration is run even after a failure, so CI reports them all
+# every configuration is run even after a failure, so CI reports them all. The macro's
+# run starts first, in the background, because its convert runs set the length of CI and
+# leave cores idle in its second half; the cells' runs go beside it, and its log is
+# printed after theirs.
 signoff: netlist
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff; status=0; \
+	signoff run $(CONFIG) > build/signoff/$(notdir $(basename $(CONFIG))).log 2>&1 & macro=$$!; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$macro || status=1; cat build/signoff/$(notdir $(basename $(CONFIG))).log; exit $$status
 
 # each block's shortest bench once at the crossings of the ranges, and the stage and
 # wake benches at both ends of the clock's duty cycle; outside CI, results in build/crossings

@@ -10,12 +10,13 @@ the correction logic on VDDD forms the output code with a latency of 4.5 clocks.
 
 Every figure below names the bench that made it and says whether it comes from the
 transistors or from the model. Transistor figures are from the schematic of the whole
-converter, in which the five drawn cells of the first stage (OTA, comparator, capacitor
-array, MDAC and summing-node switches) are their extracted netlists and the other cells
-are schematics. Model figures are from the Python model of the pipeline, whose parameters
-come from block runs of the same netlists at the same corner. Unless a row says otherwise, all figures are from
-the run of ``.ci/run`` on a clean clone of commit 8bdbdf5 on 2026-12-24, whose full
-table is in the README.
+converter, in which every stage is the extraction of the drawn first stage and the S/H's
+drawn cells (OTA, capacitor array, input, flip and summing-node switches) are their
+extracted netlists. The bias, clock generator, 0.25 V line, ladder and flash register are
+schematics. Model figures are from the Python model of the pipeline, whose parameters
+come from block runs of the same netlists at the same corner. Unless a row says otherwise,
+all figures are from the run of ``.ci/run`` on a clean clone of commit f7ca213 on
+2026-12-24, whose full table is in the README.
 
 Corners: tt (1.2 V, 27 C), slow (ss devices, worst-case passives, 1.08 V, -40 C) and fast
 (ff devices, best-case passives, 1.32 V, 85 C).
@@ -169,23 +170,24 @@ Active power is the mean over ten clocks of conversion at tt of a 3.125 MHz sine
 Area
 ----
 
-The drawn cells of one stage (ten transmission gates, two summing-node switches, the
-capacitor array, two comparators and the OTA) add up to 10613.4 um2, from the layout areas
-that each cell's own sign-off configuration printed in the CI run above. That sum leaves out
-the stage decoder and the wiring between the cells, because the stage is not put together
-yet.
+The first stage is drawn whole (OTA, capacitor array, twelve transmission gates, two
+summing-node switches, two comparators and the stage decoder) and takes 17807 um2
+(125.1 um by 142.3 um), the layout area that its own sign-off configuration printed in the
+CI run above. The other five stages are the same cell.
 
-The macro is not drawn whole, so its area is an estimate, about 0.21 mm2 (208787 um2),
+The macro is not drawn whole, so its area is an estimate, about 0.26 mm2 (260081 um2),
 printed by ``python3 -m tools.area_estimate --logic-um2 7887`` from the same run's cell
 reports. It counts:
 
-- each drawn cell at its layout area (seven OTAs, seven capacitor arrays, 62 transmission
-  gates, 14 summing-node switches and 15 comparators);
+- each drawn cell at its layout area (six stages, and the S/H's OTA, capacitor array, two
+  input switches, two transmission gates and two summing-node switches, and the flash's
+  three comparators);
 - each other cell at twice the drawn area of its devices (the 30 pF decoupling of the
   0.25 V line, 40092 um2, and the ladder, 19197 um2, are the largest);
 - the correction logic at its routed core from the flow, 7887 um2;
-- the sum of the cells, 160605 um2, times 1.3 for the wiring between them.
+- the sum of the cells, 200062 um2, times 1.3 for the wiring between them.
 
+The six stages alone are 106842 um2, 41 % of the estimate.
 Both factors, 2.0 and 1.3, are assumptions and not results of a layout.
 
 Timing
@@ -334,10 +336,13 @@ Model DNL and INL from a sine-wave histogram of 2^18 samples at tt, noise estima
 Layout
 ------
 
-The drawn cells of the first stage, from ``layout/pictures.py`` (``make pictures``), drawn
-from the GDS that the layout script writes. Each passed DRC and LVS in its own sign-off
-configuration in the CI run above. The stage is not put together yet, so the macro has no
-layout of its own.
+The first stage and its drawn cells, from ``layout/pictures.py`` (``make pictures``), drawn
+from the GDS that the layout scripts write. Each passed DRC and LVS in its own sign-off
+configuration in the CI run above. The macro is not put together yet, so it has no layout
+of its own.
+
+.. image:: layout_stage.png
+   :alt: the first stage, OTA at the bottom, capacitor array and gates in the middle, comparators and decoder at the top
 
 .. image:: layout_mdac_caps.png
    :alt: capacitor array of one stage

@@ -214,14 +214,14 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed o
 
 | Path | What it holds |
 |---|---|
-| cells/ | the leaf blocks, one hand-written SPICE subcircuit a file |
-| circuits/ | the levels above: sample-and-hold, stage, flash, top level, and the d_cosim wrapper of the logic |
+| cells/ | the leaf blocks and the stage, one hand-written SPICE subcircuit a file |
+| circuits/ | the levels above: sample-and-hold, flash, top level, and the d_cosim wrapper of the logic |
 | rtl/ | the correction logic in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the logic |
 | benches/ | the ngspice decks, one a bench, the model's block decks (benches/model), the cocotb testbench (benches/logic) and the crossings configuration |
-| layout/ | the gdstk script of the drawn cells, the finger merge of their extracted netlists, the pictures |
+| layout/ | the gdstk scripts of the drawn cells and of the stage, one a cell, their shared parts, the finger merge of the extracted netlists, the pictures |
 | dunpac/ | the model, the correction, the benches' post scripts and the command benches (Python) |
 | tests/ | tests of the Python code; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, layout, crossings, the design review, the datasheet and the notes on design failures |
-| tools/ | design aids (junction geometry of a MOS, the README tables, the datasheet's plots, the area estimate) |
+| tools/ | design aids (junction geometry of a MOS, the README tables, the datasheet's plots, the area estimate, the stage_alone bench's clock lines) |
