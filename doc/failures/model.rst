@@ -75,3 +75,17 @@ Sampled noise in the wake state
 .noise of the first MDAC in its sampling phase with the wake window open did not converge
 (too many iterations). The sampled kT/C now comes from the tracking networks alone in
 ``sampling.sp``, and the OTA noise from the amplify and hold phases after the transient.
+
+Agreement after the compact decoder
+-----------------------------------
+With the stage decoder's register redrawn (commit 24cbfdd), row model_agreement read
+1.535 dB at tt in the clean-clone CI run of f7ca213 (transistors 48.419 dB, model
+49.954 dB), against 1.063 dB with the earlier drawn decoder (``signoff sim
+signoff/dunpac.toml agreement --corner tt``, sources of debabb6). Between the two
+transistor runs only two codes of 64 moved, each by one LSB, so on a 64-sample record
+one code is worth about a quarter of a dB. Against the model, 25 of the 64 codes differ
+by one LSB, 19 of them one code nearer mid-scale in the transistors. The model's held
+values differ from the transistors' by 1.03 mV rms, most where the input is steepest
+(1.4 mV near zero, 0.45 mV near the peaks), so the model's sampling instant or S/H lag
+is off that of the converter. No change has been tried yet, and the row stands in
+signoff/pending.

@@ -179,3 +179,18 @@ The lower current gives back some speed margin for the gain. ``ota_loop`` went f
 85.7 / 92.3 / 79.4 deg to 79.7 / 86.3 / 73.9 deg at tt, slow and fast. The settling error
 of ``stage_settle`` at slow went down from 0.1259 % to 0.0335 %, and the active power at
 tt from 6.146 to 4.516 mW.
+
+S/H phase margin at fast after the drawn stage
+-----------------------------------------------
+The clean-clone CI run of f7ca213 gave the S/H loop 59.91 deg of phase margin at fast
+(62.97 at tt, 62.57 at slow), against the 60 deg of row sah_phase_margin. On the branch
+of the OTA loads (E2, commit 521f0a5) the same row read 63.35 deg at fast, before the
+split capacitor array, the drawn S/H switch and the drawn stage were merged with it. The
+cause of the 3.4 deg is not found yet.
+
+* 30 fF of MIM on each S/H output (``cap_cmim`` 4.5 by 4.5 um) took the margin down to
+  59.41 deg at 227 MHz of crossover (``signoff sim signoff/dunpac.toml sah_ac --corner
+  fast``, extracted cells), so more load lowers the margin and the limiting pole lies
+  inside the loop, not at the output. The change was not kept.
+
+The row stands in signoff/pending with its figure.
