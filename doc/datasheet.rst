@@ -54,49 +54,49 @@ Electrical characteristics
      - Limit
      - Source (bench)
    * - SNDR, 12.49 MHz at -0.5 dBFS, noise estimate from .noise on, dB
-     - 48.91
-     - 48.56
-     - 48.44
+     - 48.87
+     - 48.57
+     - 48.45
      - 45 (stretch 47)
      - model, nominal devices (model, row model_sndr_corners)
    * - SNDR over five mismatch samples, same tone, dB
      -
-     - 48.15 to 48.58
+     - 48.13 to 48.34
      -
      - 45 at slow (stretch 47)
      - model (model, rows model_sndr and model_sndr_stretch)
    * - SNDR with the noise term off, dB
-     - 49.44
-     - 48.77
-     - 49.28
+     - 49.37
+     - 48.78
+     - 49.25
      -
      - model (model)
    * - ENOB, bits
      - 7.83
-     - 7.77
+     - 7.78
      - 7.76
      -
      - model, from the SNDR with noise (model)
    * - input-referred noise, estimate from .noise, uV rms
-     - 416
-     - 319
-     - 504
+     - 413
+     - 322
+     - 499
      -
      - model (model)
    * - largest DNL, LSB
-     - 0.14
-     - 0.13
      - 0.18
+     - 0.16
+     - 0.22
      -
      - model, sine histogram of 2^18 samples (model)
    * - largest INL, LSB
-     - 0.16
+     - 0.20
      - 0.18
-     - 0.24
+     - 0.26
      -
      - model, same histogram (model)
    * - SNDR of a 64-sample near-Nyquist record, transistors against model with noise off, dB
-     - 48.55 against 48.47, difference 0.07
+     - 48.42 against 49.95, difference 1.54 (missed, signoff/pending)
      -
      -
      - 1.5 (difference)
@@ -108,7 +108,7 @@ Electrical characteristics
      - no reversal, 90 to 102 codes
      - schematic, drawn cells extracted (convert)
    * - active power at 25 MS/s, every supply and reference pin, mW
-     - 6.15
+     - 4.64
      -
      -
      - 9 at tt
@@ -116,24 +116,24 @@ Electrical characteristics
    * - power-down current, clock running, every supply and reference pin, uA
      -
      -
-     - 5.38
+     - 5.45
      - 10 at fast
      - schematic, drawn cells extracted (sleep)
    * - wake-up, DC input at three-quarter scale, ns
      - 630.5
-     - 630.9
+     - 631.4
      - 630.5
      - 1000 (stretch 400, missed)
      - schematic, drawn cells extracted (wake)
    * - wake-up, DC input at +Vr/3, ns
      - 630.5
-     - 630.9
+     - 631.4
      - 630.5
      - 1000
      - schematic, drawn cells extracted (wake_third)
    * - wake-up after power-up, ns
      - 630.5
-     - 630.9
+     - 631.4
      - 630.5
      - 1000
      - schematic, drawn cells extracted (powerup)
@@ -158,14 +158,14 @@ outside 1 LSB of the settled code in any of the wake, wake_third and powerup run
 
 Power-down current is the mean over the last ten clocks of a 3 us record with PD high and
 the 25 MHz clock running, from every supply and reference pin (sleep bench). Over those
-ten clocks it moved 1.0 % from the ten before (row sleep_settled), so the figure is
-leakage, not charging. Of the 5.38 uA, 3.56 uA flows from VDDA, 1.43 uA from VDDD (the
-routed correction logic, held in reset with its clock stopped), 0.25 uA from VCM,
-0.07 uA from VREFP and 0.06 uA from VREFN.
+ten clocks it moved 0.26 % from the ten before (row sleep_settled), so the figure is
+leakage, not charging. Of the 5.45 uA, 3.88 uA flows from VDDA, 1.43 uA from VDDD (the
+routed correction logic, held in reset with its clock stopped), 0.12 uA from VCM,
+0.02 uA from VREFN and 0.01 uA from VREFP.
 
 Active power is the mean over ten clocks of conversion at tt of a 3.125 MHz sine of
-0.48 V differential amplitude (power bench): 6.03 mW from VDDA, 0.057 mW from VDDD and
-0.064 mW from the references.
+0.48 V differential amplitude (power bench): 4.52 mW from VDDA, 0.058 mW from VDDD and
+0.054 mW from the references.
 
 Area
 ----
@@ -304,7 +304,7 @@ skipped or VALID can rise over unsettled codes. The macro has no power-on reset 
 The powerup bench ramps every supply, reference and input from zero in 500 ns with PD
 following the supply, and releases PD 200 ns after the ramp. Its wake-up is counted from
 that release (rows powerup and powerup_valid_codes). Every code lay within 1 LSB of the
-settled code from 630.5 ns (tt, fast) and 630.9 ns (slow) on, and no code read with VALID
+settled code from 630.5 ns (tt, fast) and 631.4 ns (slow) on, and no code read with VALID
 high was bad.
 
 Curves
