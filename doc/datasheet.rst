@@ -15,7 +15,7 @@ drawn cells (OTA, capacitor array, input, flip and summing-node switches) are th
 extracted netlists. The bias, clock generator, 0.25 V line, ladder and flash register are
 schematics. Model figures are from the Python model of the pipeline, whose parameters
 come from block runs of the same netlists at the same corner. Unless a row says otherwise,
-all figures are from the run of ``.ci/run`` on a clean clone of commit f7ca213 on
+all figures are from the run of ``.ci/run`` on a clean clone of commit ba4c470 on
 2026-12-24, whose full table is in the README.
 
 Corners: tt (1.2 V, 27 C), slow (ss devices, worst-case passives, 1.08 V, -40 C) and fast

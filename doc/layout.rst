@@ -228,7 +228,7 @@ plan's mid-range timing (``tools/stage_alone_lines.py``), ideal references and
 thresholds, and the bias cell's two output diodes fed at the currents that the bias
 cell gives at each corner. It read 0.0458 % at slow with 0 DAC mismatches (``signoff sim
 signoff/stage.toml stage_alone --corner slow``, commit 95ffb31, extracted stage with the
-earlier decoder). Inside the macro, stage_settle holds the same stage to its real clocks
+earlier decoder), and the same in the clean-clone CI run of ba4c470 with the compact one. Inside the macro, stage_settle holds the same stage to its real clocks
 and bias.
 
 .. image:: layout_stage.png
@@ -240,12 +240,10 @@ and bias.
 Results
 -------
 DRC (the kit's KLayout deck, density and antenna rules not run) and LVS (Magic and
-netgen) from ``signoff run signoff/{cell}.toml`` of 2026-12-23 on this machine, each
-SIGNOFF PASS. The row of tgate_sh is from the same command of 2026-12-24 on branch
-decoder, where it passed. The row of stage_decoder is from the same command on commit
-24cbfdd of branch decoder4, where DRC, LVS, extraction and the row passed, and the run
-failed only because signoff/pending still lists the row. Its bench loads each select with two drawn tgates, so
-``signoff/stage_decoder.toml`` checks the tgate as well. Wiring is the total capacitance
+netgen) from the clean-clone CI run of ba4c470 (2026-12-24, ``signoff run
+signoff/{cell}.toml`` through ``make test``), each SIGNOFF PASS. The stage decoder's bench
+loads each select with two drawn tgates, so ``signoff/stage_decoder.toml`` checks the
+tgate as well. Wiring is the total capacitance
 that the extraction adds. Row figures are from the extracted layout.
 
 .. list-table::
@@ -266,9 +264,9 @@ that the extraction adds. Row figures are from the extracted layout.
      - clean
      - 1 device, 4 ports
      - on-resistance at 0.25 V, at most 1 kOhm (nswitch_ron)
-     - 277 ohm
-     - 511 ohm
-     - 222 ohm
+     - 276.5 ohm
+     - 511.4 ohm
+     - 222.0 ohm
    * - tgate
      - 82.37
      - 7.21
@@ -294,38 +292,46 @@ that the extraction adds. Row figures are from the extracted layout.
      - 87 devices, 14 ports
      - dl to select and complement at half swing, at most 0.3 ns (stage_decoder)
      - 0.160 ns
-     - 0.2967 ns
+     - 0.297 ns
      - 0.117 ns
    * - mdac_caps
-     - 3955.7
-     - 134.2
+     - 2735.7
+     - 71.0
      - clean
-     - 8 devices, 6 ports
-     - systematic Cs/Cf error, at most 0.15 % (mdac_ratio)
-     - 0.035 %
-     - 0.032 %
-     - 0.039 %
+     - 8 devices, 7 ports
+     - systematic Cs/Cf error of each side, antiphase drive, at most 0.15 % (mdac_ratio)
+     - 0.066 %
+     - 0.060 %
+     - 0.074 %
    * - comparator
      - 660.4
      - 34.5
      - clean
      - 21 devices, 9 ports
      - trip point with no mismatch, within 10 mV (comparator_balance)
-     - -2.72 mV
-     - -3.02 mV
-     - -2.84 mV
+     - -2.67 mV
+     - -2.96 mV
+     - -2.73 mV
    * - ota
      - 4496.9
-     - 444.0
+     - 453.4
      - clean
      - 59 devices, 19 ports
      - loop phase margin, at least 60 deg (ota_loop)
+     - 79.7 deg
      - 86.3 deg
-     - 94.0 deg
-     - 79.5 deg
+     - 73.9 deg
+   * - stage
+     - 17806.9
+     - 1334
+     - clean
+     - 222 devices, 29 ports
+     - residue 16 ns into the amplify phase after a full-scale step, at most 0.2 % (stage_alone)
+     -
+     - 0.0458 %
+     -
 
-The extracted Cs is 205.4 fF on the p side and 206.2 fF on the n side at tt (mdac_ratio);
-the n side carries the tab crossings under its bus. The comparator's own row loads it with one kit
+The comparator's own row loads it with one kit
 inverter on each output in place of its decision register, which is not drawn, so that
 the bench holds drawn cells only. In the converter's configuration the comparator_speed
 row keeps the real register (schematic) and gave 0.523, 0.784 and 0.417 ns at tt, slow
