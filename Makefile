@@ -103,11 +103,12 @@ pictures: layout
 # run starts first, in the background, because its convert runs set the length of CI and
 # leave cores idle in its second half; the cells' runs go beside it, and its log is
 # printed after theirs.
+MACRO_LOG := build/signoff/$(notdir $(basename $(CONFIG))).log
 signoff: netlist
 	@mkdir -p build/signoff; status=0; \
-	signoff run $(CONFIG) > build/signoff/$(notdir $(basename $(CONFIG))).log 2>&1 & macro=$$!; \
+	signoff run $(CONFIG) > $(MACRO_LOG) 2>&1 & macro=$$!; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
-	wait $$macro || status=1; cat build/signoff/$(notdir $(basename $(CONFIG))).log; exit $$status
+	wait $$macro || status=1; cat $(MACRO_LOG); exit $$status
 
 # each block's shortest bench once at the crossings of the ranges, and the stage and
 # wake benches at both ends of the clock's duty cycle; outside CI, results in build/crossings

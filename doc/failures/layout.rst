@@ -376,3 +376,22 @@ shorted, because the stage drops pdb on M4 straight across the decoder (decoder 
 23.38 um) from the track above it to the channel below. The lines moved to M5, the
 enable drops and every via stack that has an M4 pad keep 0.5 um from that x, and the
 stage passes DRC and LVS again.
+
+Stage row held cells with no layout
+-----------------------------------
+The first row of ``signoff/stage.toml`` ran the stage_settle deck, which feeds the stage
+from the macro's bias, 0.25 V line, ladder and clock generator. None of these is drawn,
+so signoff failed the row as met on the schematic only (CI run of 59d37ec). The row now
+runs the stage_alone bench, which holds only the drawn stage and its drawn load. Its
+bias lines come from the bias cell's two output diodes at the currents that the bias
+cell gives at each corner (bench bias_outputs), and its clocks from ideal lines with the
+plan's mid-range timing, each through 50 ohm with 0.2 ns edges. The macro's own
+stage_settle still holds the stage to the real bias and clocks.
+
+Planted S/H fault no longer reached the simulation
+--------------------------------------------------
+``tests/faults/sah_switch_length.patch`` changed the S/H switch's schematic only. Once
+the benches took the drawn switch's extraction, the patched schematic was no longer
+simulated, so model_sndr could not move, and the CI run of 59d37ec reported the fault as
+unable to fail its row. The patch now draws the same slip in ``layout/tgate_sh.py`` as
+well, and its entry rebuilds the layout and extractions (``make layout extracted``).
